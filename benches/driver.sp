@@ -19,14 +19,15 @@ Iroot root 0 10u
 
 * bit sources: code 127 until 200 ns, 128 at 200 ns, 127 at 300 ns, 0 at 400 ns,
 * 255 at 500 ns, 0 at 600 ns; edges 1 ns
-Vb7 b7 0 PWL(0 0 200n 0 201n {vdd} 300n {vdd} 301n 0 500n 0 501n {vdd} 600n {vdd} 601n 0)
-Vb6 b6 0 PWL(0 {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd} 400n {vdd} 401n 0 500n 0 501n {vdd} 600n {vdd} 601n 0)
-Vb5 b5 0 PWL(0 {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd} 400n {vdd} 401n 0 500n 0 501n {vdd} 600n {vdd} 601n 0)
-Vb4 b4 0 PWL(0 {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd} 400n {vdd} 401n 0 500n 0 501n {vdd} 600n {vdd} 601n 0)
-Vb3 b3 0 PWL(0 {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd} 400n {vdd} 401n 0 500n 0 501n {vdd} 600n {vdd} 601n 0)
-Vb2 b2 0 PWL(0 {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd} 400n {vdd} 401n 0 500n 0 501n {vdd} 600n {vdd} 601n 0)
-Vb1 b1 0 PWL(0 {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd} 400n {vdd} 401n 0 500n 0 501n {vdd} 600n {vdd} 601n 0)
-Vb0 b0 0 PWL(0 {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd} 400n {vdd} 401n 0 500n 0 501n {vdd} 600n {vdd} 601n 0)
+Vq7 q7 0 PWL(0 0 200n 0 201n {vdd} 300n {vdd} 301n 0 500n 0 501n {vdd} 600n {vdd} 601n 0)
+Vq6 q6 0 PWL(0 {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd} 400n {vdd} 401n 0 500n 0 501n {vdd} 600n {vdd} 601n 0)
+Vq5 q5 0 PWL(0 {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd} 400n {vdd} 401n 0 500n 0 501n {vdd} 600n {vdd} 601n 0)
+Vq4 q4 0 PWL(0 {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd} 400n {vdd} 401n 0 500n 0 501n {vdd} 600n {vdd} 601n 0)
+Vq3 q3 0 PWL(0 {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd} 400n {vdd} 401n 0 500n 0 501n {vdd} 600n {vdd} 601n 0)
+Vq2 q2 0 PWL(0 {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd} 400n {vdd} 401n 0 500n 0 501n {vdd} 600n {vdd} 601n 0)
+Vq1 q1 0 PWL(0 {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd} 400n {vdd} 401n 0 500n 0 501n {vdd} 600n {vdd} 601n 0)
+Vq0 q0 0 PWL(0 {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd} 400n {vdd} 401n 0 500n 0 501n {vdd} 600n {vdd} 601n 0)
+.include $ROOT/benches/pins.inc
 
 Xdrv b7 b6 b5 b4 b3 b2 b1 b0 s7 s6 s5 s4 s3 s2 s1 s0 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 vdd 0 elver_drv
 Xlad vsum vdump root vg s7 s6 s5 s4 s3 s2 s1 s0 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 0 elver_ladder

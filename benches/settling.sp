@@ -10,14 +10,15 @@ Vdd   vdd 0 PWL(0 0 10u {vdd})
 Vref  vref 0 {vline}
 Vline vline 0 {vline}
 Vset  vset 0 {vset}
-Vb7 b7 0 PWL(0 0 100u 0 100.001u {vdd} 140u {vdd} 140.001u 0 220u 0 220.001u {vdd})
-Vb6 b6 0 PWL(0 0 100u 0 100.001u {vdd} 140u {vdd} 140.001u 0 180u 0 180.001u {vdd} 220u {vdd} 220.001u 0)
-Vb5 b5 0 PWL(0 0 100u 0 100.001u {vdd} 140u {vdd} 140.001u 0 180u 0 180.001u {vdd} 220u {vdd} 220.001u 0)
-Vb4 b4 0 PWL(0 0 100u 0 100.001u {vdd} 140u {vdd} 140.001u 0 180u 0 180.001u {vdd} 220u {vdd} 220.001u 0)
-Vb3 b3 0 PWL(0 0 100u 0 100.001u {vdd} 140u {vdd} 140.001u 0 180u 0 180.001u {vdd} 220u {vdd} 220.001u 0)
-Vb2 b2 0 PWL(0 0 100u 0 100.001u {vdd} 140u {vdd} 140.001u 0 180u 0 180.001u {vdd} 220u {vdd} 220.001u 0)
-Vb1 b1 0 PWL(0 0 100u 0 100.001u {vdd} 140u {vdd} 140.001u 0 180u 0 180.001u {vdd} 220u {vdd} 220.001u 0)
-Vb0 b0 0 PWL(0 0 100u 0 100.001u {vdd} 140u {vdd} 140.001u 0 180u 0 180.001u {vdd} 220u {vdd} 220.001u 0)
+Vq7 q7 0 PWL(0 0 100u 0 100.001u {vdd} 140u {vdd} 140.001u 0 220u 0 220.001u {vdd})
+Vq6 q6 0 PWL(0 0 100u 0 100.001u {vdd} 140u {vdd} 140.001u 0 180u 0 180.001u {vdd} 220u {vdd} 220.001u 0)
+Vq5 q5 0 PWL(0 0 100u 0 100.001u {vdd} 140u {vdd} 140.001u 0 180u 0 180.001u {vdd} 220u {vdd} 220.001u 0)
+Vq4 q4 0 PWL(0 0 100u 0 100.001u {vdd} 140u {vdd} 140.001u 0 180u 0 180.001u {vdd} 220u {vdd} 220.001u 0)
+Vq3 q3 0 PWL(0 0 100u 0 100.001u {vdd} 140u {vdd} 140.001u 0 180u 0 180.001u {vdd} 220u {vdd} 220.001u 0)
+Vq2 q2 0 PWL(0 0 100u 0 100.001u {vdd} 140u {vdd} 140.001u 0 180u 0 180.001u {vdd} 220u {vdd} 220.001u 0)
+Vq1 q1 0 PWL(0 0 100u 0 100.001u {vdd} 140u {vdd} 140.001u 0 180u 0 180.001u {vdd} 220u {vdd} 220.001u 0)
+Vq0 q0 0 PWL(0 0 100u 0 100.001u {vdd} 140u {vdd} 140.001u 0 180u 0 180.001u {vdd} 220u {vdd} 220.001u 0)
+.include $ROOT/benches/pins.inc
 Xdac vdd 0 vref vline vset b7 b6 b5 b4 b3 b2 b1 b0 out elver_dac
 Rload out 0 100k
 Cload out 0 50p

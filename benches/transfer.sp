@@ -17,14 +17,15 @@ Vset  vset 0 {vset}
 * square wave of period 2^(k+1) T. Each code is read at t = code x T, 5 us after its edge
 * (about ten time constants of the closed buffer loop for a one-LSB step).
 .param tcode = 10u
-Vb7 b7 0 PULSE(0 {vdd} {(128 - 0.5) * tcode} 1n 1n {128 * tcode - 1n} {256 * tcode})
-Vb6 b6 0 PULSE(0 {vdd} {(64 - 0.5) * tcode} 1n 1n {64 * tcode - 1n} {128 * tcode})
-Vb5 b5 0 PULSE(0 {vdd} {(32 - 0.5) * tcode} 1n 1n {32 * tcode - 1n} {64 * tcode})
-Vb4 b4 0 PULSE(0 {vdd} {(16 - 0.5) * tcode} 1n 1n {16 * tcode - 1n} {32 * tcode})
-Vb3 b3 0 PULSE(0 {vdd} {(8 - 0.5) * tcode} 1n 1n {8 * tcode - 1n} {16 * tcode})
-Vb2 b2 0 PULSE(0 {vdd} {(4 - 0.5) * tcode} 1n 1n {4 * tcode - 1n} {8 * tcode})
-Vb1 b1 0 PULSE(0 {vdd} {(2 - 0.5) * tcode} 1n 1n {2 * tcode - 1n} {4 * tcode})
-Vb0 b0 0 PULSE(0 {vdd} {(1 - 0.5) * tcode} 1n 1n {1 * tcode - 1n} {2 * tcode})
+Vq7 q7 0 PULSE(0 {vdd} {(128 - 0.5) * tcode} 1n 1n {128 * tcode - 1n} {256 * tcode})
+Vq6 q6 0 PULSE(0 {vdd} {(64 - 0.5) * tcode} 1n 1n {64 * tcode - 1n} {128 * tcode})
+Vq5 q5 0 PULSE(0 {vdd} {(32 - 0.5) * tcode} 1n 1n {32 * tcode - 1n} {64 * tcode})
+Vq4 q4 0 PULSE(0 {vdd} {(16 - 0.5) * tcode} 1n 1n {16 * tcode - 1n} {32 * tcode})
+Vq3 q3 0 PULSE(0 {vdd} {(8 - 0.5) * tcode} 1n 1n {8 * tcode - 1n} {16 * tcode})
+Vq2 q2 0 PULSE(0 {vdd} {(4 - 0.5) * tcode} 1n 1n {4 * tcode - 1n} {8 * tcode})
+Vq1 q1 0 PULSE(0 {vdd} {(2 - 0.5) * tcode} 1n 1n {2 * tcode - 1n} {4 * tcode})
+Vq0 q0 0 PULSE(0 {vdd} {(1 - 0.5) * tcode} 1n 1n {1 * tcode - 1n} {2 * tcode})
+.include $ROOT/benches/pins.inc
 Xdac vdd 0 vref vline vset b7 b6 b5 b4 b3 b2 b1 b0 out elver_dac
 Rload out 0 100k
 Cload out 0 50p
