@@ -29,17 +29,23 @@ Vq0 q0 0 PULSE(0 {vdd} {(1 - 0.5) * tcode} 1n 1n {1 * tcode - 1n} {2 * tcode})
 Xdac vdd 0 vref vline vset b7 b6 b5 b4 b3 b2 b1 b0 out elver_dac
 Rload out 0 100k
 Cload out 0 50p
+* pinch-off margin over the lines (R14): a ladder unit's replica with its gate at vg, source
+* at vline and drain high is saturated, so its VDSAT is the pinch-off VP less vline
+Evgr vgr 0 xdac.vg 0 1
+Vrd rd 0 1.0
+XMR rd vgr vline 0 sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * the buffer's output devices (R5): VDS and VDSAT of XPO and XNO, for their saturation margins
 .save v(out) v(xdac.root) v(xdac.vsum) v(vline) v(xdac.vg)
-.save @m.xdac.xbuf.xpo.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdac.xbuf.xpo.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdac.xbuf.xno.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdac.xbuf.xno.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save @m.xdac.xbuf.xpo.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdac.xbuf.xpo.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdac.xbuf.xno.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdac.xbuf.xno.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xmr.msky130_fd_pr__nfet_01v8[vdsat]
+.options reltol=1e-5
 .control
 set num_threads=1
 * operating point at code 0, then the code staircase; tmax 1 us keeps each code's
 * interval resolved; linearize reads every node at t = 0, T, 2T, ... 255 T
 tran 10u 2550u 0 1u
-linearize v(out) v(xdac.root) v(xdac.vsum) v(vline) v(xdac.vg) @m.xdac.xbuf.xpo.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdac.xbuf.xpo.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdac.xbuf.xno.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdac.xbuf.xno.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+linearize v(out) v(xdac.root) v(xdac.vsum) v(vline) v(xdac.vg) @m.xdac.xbuf.xpo.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdac.xbuf.xpo.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdac.xbuf.xno.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdac.xbuf.xno.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xmr.msky130_fd_pr__nfet_01v8[vdsat]
 let codes = time / 10u
 setscale codes
-wrdata transfer.dat v(out) v(xdac.root) v(xdac.vsum) v(vline) v(xdac.vg) @m.xdac.xbuf.xpo.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdac.xbuf.xpo.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdac.xbuf.xno.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdac.xbuf.xno.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+wrdata transfer.dat v(out) v(xdac.root) v(xdac.vsum) v(vline) v(xdac.vg) @m.xdac.xbuf.xpo.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdac.xbuf.xpo.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdac.xbuf.xno.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdac.xbuf.xno.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xmr.msky130_fd_pr__nfet_01v8[vdsat]
 .endc
 .end

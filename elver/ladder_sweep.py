@@ -1,24 +1,26 @@
-"""Ladder sweep: INL, gate drive and mismatch of elver_ladder against channel length.
+"""Ladder sweep: INL of elver_ladder alone against channel length, gate drive, drop and area.
 
-    python3 -m elver.ladder_sweep --L 8          one length
-    python3 -m elver.ladder_sweep --all          L = 4 6 8 12 16 20 um
-    python3 -m elver.ladder_sweep --corners      root and pinch-off at the five corners (product L)
+    python3 -m elver.ladder_sweep --L 4      one unit length (um) at the product's W/L
+    python3 -m elver.ladder_sweep --all      lengths, gate drive, drop, corners and area
 
-Plain ngspice on the combined SKY130 library, the ladder alone (ip/elver_ladder.spice, its
-unit W/L replaced for the swept length) with ideal lines at 0.5 V and an ideal 10 uA sink at
-root. Per length, W is scaled so that W x L stays at the product's 900 um2 (equal area keeps
-the mismatch draw sigma_VT equal; gm/ID still moves with W/L, which the sweep shows):
+Plain ngspice on the combined SKY130 library with the corner's resistor and capacitor
+sections, as the benches load them. The ladder is the product's topology with its units
+resized (checked against ip/elver_ladder.spice at the product's size), its lines held at
+0.5 V and root held at the voltage that elver_vi gives it at that temperature. The gate
+voltage vg is found so that the ladder sinks that corner's Iref (0.6 V over the Rset string
+of elver_rnet). INL and DNL are those of the current into vsum over all 256 codes, with
+LSB = Iref / 256, at reltol 1e-6.
 
-  (a) INL and DNL at tt of the current into vsum over all 256 codes (elver.measure.inl_dnl,
-      LSB = Iref / 256), at the vg that puts root at the target (--root, default 0.28 V);
-  (b) gate drive: INL against vg, for the product form (small branch switches driven rail to
-      rail from vdd logic) and the published form (each 2R leg split into two ladder units
-      whose gates go between 0 and vg), and the gate charge a 0 -> 255 step draws from vg in each;
-  (c) DNL over a fixed-seed mismatch run: 30 ladder copies in one deck (MC_MM_SWITCH=1,
-      `.option seed=1`); each copy's devices draw their own mismatch, one copy is one sample.
+  lengths   INL at tt, -40 C (ss_1v7_m40) and 125 C (ss_1v7_125) for unit lengths of 4 to 20 um
+            in one device and series devices beyond, W/L held at the product's 1/9
+  gate      INL against vg at tt with an ideal 10 uA sink at root, for the product's switches
+            (driven rail to rail) and the published form (each 2R split into two units whose
+            gates swing between 0 and vg)
+  drop      INL with 0 and +-1 mV between the lines against the drop from the lines to root
+  corners   INL, DNL and vg at the five corners, with 0 and +-1 mV between the lines
+  area      worst DNL over 30 fixed-seed mismatch samples (tt_mm) against unit area
 
-Codes are swept by one DC sweep of a code source; B-sources turn it into the switch gates.
-Data go to build/ladder_sweep/*.csv, the plot to docs/plots/ladder_sweep.png. Every ngspice
+Data go to build/ladder_sweep/*.csv, the plot to doc/plots/ladder_sweep.png. Every ngspice
 run must end normally and give every point, or the sweep stops with an error (no figure).
 """
 
@@ -29,420 +31,388 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
+import shutil
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 from elver.measure import inl_dnl
 
-ROOT_DIR = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LADDER = os.path.join(ROOT_DIR, "ip", "elver_ladder.spice")
-LIB = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined",
-                   "sky130.lib.spice")
-IREF = 10e-6
-LSB_A = IREF / 256
-AREA = 75 * 12  # um2, the product unit
-ALL_L = [4, 6, 8, 12, 16, 20]
-SEED = 1
-SAMPLES = 30
+ROOT_DIR = Path(__file__).resolve().parent.parent
+LADDER = ROOT_DIR / "ip" / "elver_ladder.spice"
+OUT_DIR = ROOT_DIR / "build" / "ladder_sweep"
+PLOT = ROOT_DIR / "doc" / "plots" / "ladder_sweep.png"
+LIB_DIR = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+
 VLINE = 0.5
-CORNERS = {  # name: (lib section, vdd, temp); res/cap pieces play no part in the ladder alone
-    "tt_1v8_27": ("tt", 1.8, 27),
-    "ss_1v7_m40": ("ss", 1.7, -40),
-    "ss_1v7_125": ("ss", 1.7, 125),
-    "ff_1v9_m40": ("ff", 1.9, -40),
-    "ff_1v9_125": ("ff", 1.9, 125),
+VSET = 0.6
+SAMPLES = 30
+SEED = 1
+RATIO = 4 / 36  # the product's unit W/L
+PRODUCT = (4.0, 18.0, 2, 40.0)  # unit W, device L, devices in series, switch W
+# root as elver_vi holds it at each temperature (transfer bench, root_min_v)
+ROOT_AT = {-40: 0.24, 27: 0.20, 125: 0.15}
+CORNERS = {  # name: (process, vdd, temp, resistor and capacitor section)
+    "tt_1v8_27": ("tt", 1.8, 27, "nom"),
+    "ss_1v7_m40": ("ss", 1.7, -40, "high"),
+    "ss_1v7_125": ("ss", 1.7, 125, "high"),
+    "ff_1v9_m40": ("ff", 1.9, -40, "low"),
+    "ff_1v9_125": ("ff", 1.9, 125, "low"),
 }
-UNIT_RE = re.compile(r"^(X[URT]\S*\s.*sky130_fd_pr__nfet_01v8\s+)W=\S+ L=\S+ ad=\S+ as=\S+ pd=\S+ ps=\S+")
+LENGTHS = [4, 6, 8, 12, 16, 20, 36, 54]
+AREAS = [(2, 18, 1), (3, 13.5, 2), (4, 18, 2), (5, 15, 3), (6, 18, 3)]  # W, device L, series
 
 
 class SweepError(RuntimeError):
     """A simulation did not give the data; the sweep prints no figure from it."""
 
 
-def unit_size(L):
-    W = round(AREA / L, 2)
-    if W < 7:
-        raise SweepError(f"L={L}: W={W} below the kit's 7 um bin edge")
-    return W, L
+# MODELS AND NETLIST
+
+def _section(path, name):
+    """Cards of one section of the model library, nested sections written out."""
+    text = path.read_text()
+    m = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not m:
+        raise SweepError(f"{path}: no section {name}")
+    for line in m.group(1).split("\n"):
+        words = [w.strip("\"'") for w in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
 
 
-def junctions(W):
-    a = round(W * 0.29, 4)
-    p = round(2 * (W + 0.29), 4)
-    return f"ad={a} as={a} pd={p} ps={p}"
+def header(corner, mismatch=False):
+    process, vdd, temp, rc = CORNERS[corner]
+    text = "\n".join(_section(LIB_DIR / "sky130.lib.spice", process + ("_mm" if mismatch else "")))
+    if rc != "nom":
+        text = text.replace("res_nom", f"res_{rc}").replace("cap_nom", f"cap_{rc}")
+        text = text.replace("res_typical__cap_typical", f"res_{rc}__cap_{rc}")
+    return f"{text}\n.option seed={SEED} reltol=1e-6\n.temp {temp}\n"
 
 
-def ladder_netlist(W, L, form="switch"):
-    """The product ladder with its unit resized; form 'units' is the published form."""
-    text = open(LADDER).read()
-    out, n_units = [], 0
+def _junctions(w):
+    return f"ad={w * 0.29:.4g} as={w * 0.29:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g}"
+
+
+def ladder_netlist(w, length, series, wsw, form="switch"):
+    """elver_ladder with units of `series` devices W x length; form 'units' is the published one."""
+    dev = f"sky130_fd_pr__nfet_01v8 W={w:g} L={length:g} {_junctions(w)}"
+    sw = f"sky130_fd_pr__nfet_01v8 W={wsw:g} L=0.15 {_junctions(wsw)}"
+
+    def unit(name, d, s, gate="vg"):
+        nodes = [d] + [f"{name.lower()}_{i}" for i in range(1, series)] + [s]
+        return [f"X{name}_{i} {nodes[i]} {gate} {nodes[i + 1]} vss {dev}" for i in range(series)]
+
+    cell = "elver_ladder" if form == "switch" else "elver_ladder_units"
+    out = [f".subckt {cell} vsum vdump root vg s7 s6 s5 s4 s3 s2 s1 s0 "
+           "sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 vss"]
+    for k in range(8):
+        nk = "root" if k == 7 else f"n{k}"
+        if form == "switch":
+            out += unit(f"U{k}", f"d{k}", nk)
+            out += [f"XS{k} vsum s{k} d{k} vss {sw}", f"XSB{k} vdump sb{k} d{k} vss {sw}"]
+        else:
+            # published form: the 2R leg is two units, gates switched between 0 and vg
+            out += unit(f"U{k}s", "vsum", nk, f"s{k}") + unit(f"U{k}d", "vdump", nk, f"sb{k}")
+    for k in range(1, 8):
+        nk = "root" if k == 7 else f"n{k}"
+        out += unit(f"R{k}a", f"n{k - 1}", nk) + unit(f"R{k}b", f"n{k - 1}", nk)
+    out += unit("T", "vdump", "n0")
+    out.append(f".ends {cell}")
+    return "\n".join(out) + "\n"
+
+
+def _devices(text):
+    """(length, width) of every nfet in a ladder netlist, and the count of nodes."""
+    sizes = sorted(re.findall(r"nfet_01v8 W=(\S+) L=(\S+)", text))
+    nodes = set()
     for line in text.splitlines():
-        m = UNIT_RE.match(line)
-        if m:
-            n_units += 1
-            line = f"{m.group(1)}W={W} L={L} {junctions(W)}"
-        out.append(line)
-    if n_units != 23:
-        raise SweepError(f"{LADDER}: found {n_units} ladder units, expected 23")
-    text = "\n".join(out) + "\n"
-    if form == "switch":
-        return text
-    # Published form: shunt k is two units, nk to vsum (gate gsk) and nk to vdump (gate gsbk),
-    # gates between 0 and vg; no small switches.
-    lines = []
-    for line in text.splitlines():
-        if re.match(r"^XS", line):
-            continue
-        m = re.match(r"^XU(\d)\s+d\d\s+vg\s+(\S+)\s+vss\s+(.*)$", line)
-        if m:
-            k, src, rest = m.groups()
-            lines.append(f"XU{k}s vsum  s{k}  {src} vss {rest}")
-            lines.append(f"XU{k}d vdump sb{k} {src} vss {rest}")
-            continue
-        lines.append(line)
-    text = "\n".join(lines) + "\n"
-    return text.replace(".subckt elver_ladder ", ".subckt elver_ladder_units ").replace(
-        ".ends elver_ladder", ".ends elver_ladder_units")
+        if line.startswith("X"):
+            nodes.update(line.split()[1:5:2])
+    return sizes, len(nodes)
 
 
-def bit_sources(level, code_node="code", prefix=""):
-    """B-sources: bit k of round(V(code)) at `level` on s_k, its complement on sb_k."""
+def check_product():
+    """The generated ladder at the product's size has the devices and nodes of the product's file."""
+    mine = _devices(ladder_netlist(*PRODUCT))
+    theirs = _devices(LADDER.read_text())
+    if [(float(w), float(l)) for w, l in mine[0]] != [(float(w), float(l)) for w, l in theirs[0]] \
+            or mine[1] != theirs[1]:
+        raise SweepError(f"{LADDER} no longer matches the sweep's ladder at W={PRODUCT[0]} "
+                         f"L={PRODUCT[2]}x{PRODUCT[1]}: update PRODUCT in elver/ladder_sweep.py")
+
+
+def bit_sources(level, form):
     lines = []
     for k in range(8):
-        c = f"floor(V({code_node})+0.25)"
-        bit = f"(floor({c}/{2**k}) - 2*floor({c}/{2**(k+1)}))"
-        lines.append(f"B{prefix}s{k} {prefix}s{k} 0 V = {level}*{bit}")
-        lines.append(f"B{prefix}sb{k} {prefix}sb{k} 0 V = {level}*(1-{bit})")
-    return lines
+        c = "floor(V(code)+0.25)"
+        bit = f"(floor({c}/{2 ** k}) - 2*floor({c}/{2 ** (k + 1)}))"
+        lines.append(f"Bs{k} s{k} 0 V = {level}*{bit}")
+        lines.append(f"Bsb{k} sb{k} 0 V = {level}*(1-{bit})")
+    return "\n".join(lines)
 
 
-def run_ngspice(deck, workdir, name):
-    path = os.path.join(workdir, name + ".sp")
-    with open(path, "w") as f:
-        f.write(deck)
-    r = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True,
-                       timeout=600)
+# SIMULATION
+
+def run(deck, workdir, name):
+    path = Path(workdir) / f"{name}.sp"
+    path.write_text(deck)
+    r = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, capture_output=True, text=True,
+                       timeout=900)
     log = r.stdout + r.stderr
-    with open(os.path.join(workdir, name + ".log"), "w") as f:
-        f.write(log)
+    (Path(workdir) / f"{name}.log").write_text(log)
     if r.returncode != 0 or re.search(r"(?i)\berror\b|singular|timestep too small|"
                                       r"could not find a valid modelname", log):
         raise SweepError(f"ngspice failed on {path}: see {name}.log")
     return log
 
 
-def read_wrdata(path, ncols):
-    """wrdata with wr_singlescale and wr_vecnames: a name line, then scale and ncols values."""
-    if not os.path.exists(path):
+def load(path, ncols, nrows=None):
+    if not path.exists():
         raise SweepError(f"{path}: no data written")
-    scale, cols = [], [[] for _ in range(ncols)]
-    with open(path) as f:
-        names = f.readline().split()
-        if len(names) != ncols + 1:
-            raise SweepError(f"{path}: expected {ncols + 1} named columns, got {len(names)}")
-        for line in f:
-            if not line.strip():
-                continue
-            try:
-                nums = [float(x) for x in line.split()]
-            except ValueError:
-                raise SweepError(f"{path}: unparsed line {line!r}") from None
-            if len(nums) != ncols + 1:
-                raise SweepError(f"{path}: expected {ncols + 1} columns, got {len(nums)}")
-            scale.append(nums[0])
-            for i in range(ncols):
-                cols[i].append(nums[i + 1])
-    if len(scale) != 256:
-        raise SweepError(f"{path}: expected 256 codes, got {len(scale)}")
-    return scale, cols
+    rows = []
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        try:
+            nums = [float(x) for x in line.split()]
+        except ValueError:
+            raise SweepError(f"{path}: unparsed line {line!r}") from None
+        if len(nums) != ncols:
+            raise SweepError(f"{path}: expected {ncols} columns, got {len(nums)}")
+        rows.append(nums)
+    if nrows is not None and len(rows) != nrows:
+        raise SweepError(f"{path}: expected {nrows} rows, got {len(rows)}")
+    return rows
 
 
-def header(section="tt", temp=27, mismatch=False):
-    h = [f".lib {LIB} {section}", f".temp {temp}"]
-    if mismatch:
-        h += [".param MC_MM_SWITCH=1", f".option seed={SEED}"]
-    return h
+def iref(corner, workdir):
+    """0.6 V over the Rset string of elver_rnet (three res_high_po W=2.85 L=175) at the corner."""
+    r = "sky130_fd_pr__res_high_po W=2.85 L=175"
+    deck = (f"* Iref at {corner}\n{header(corner)}Vset rs 0 {VSET}\nX1 rs a 0 {r}\nX2 a b 0 {r}\n"
+            f"X3 b 0 0 {r}\n.control\nset num_threads=1\nop\nprint -i(Vset)\n.endc\n.end\n")
+    log = run(deck, workdir, f"iref_{corner}")
+    m = re.search(r"-i\(vset\)\s*=\s*(\S+)", log, re.I)
+    if not m:
+        raise SweepError(f"Iref at {corner}: no value in the log")
+    return float(m.group(1))
 
 
-def code_sweep_deck(W, L, vgs, form="switch", section="tt", temp=27, vdd=1.8, out="sweep.dat",
-                    voff=0.0):
-    """One ladder, every code, at each vg in vgs; columns per vg: i(vsum), v(root)."""
+def _ladder_deck(corner, size, form, lines, root, voff=0.0):
+    vdd = CORNERS[corner][1]
     cell = "elver_ladder" if form == "switch" else "elver_ladder_units"
     level = vdd if form == "switch" else "V(vg)"
-    d = [f"* ladder code sweep, W={W} L={L}, form {form}"] + header(section, temp)
-    d += [ladder_netlist(W, L, form)]
-    d += ["Vsum vsum 0 {}".format(VLINE + voff), "Vdump vdump 0 {}".format(VLINE),
-          f"Iroot root 0 {IREF}", f"Vg vg 0 {vgs[0]}", "Vcode code 0 0"]
-    d += bit_sources(level)
-    d += [f"X1 vsum vdump root vg s7 s6 s5 s4 s3 s2 s1 s0 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 0 {cell}"]
-    d += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for i, vg in enumerate(vgs):
-        d += [f"alter Vg dc={vg}", "dc Vcode 0 255 1",
-              f"wrdata {out}.{i} i(Vsum) v(root) v(x1.n0)"]
-    d += [".endc", ".end", ""]
-    return "\n".join(d)
+    root_src = f"Iroot root 0 {root[1]}" if root[0] == "sink" else f"Vroot root 0 {root[1]}"
+    return "\n".join([
+        f"* ladder alone at {corner}, W={size[0]} L={size[2]}x{size[1]}, form {form}",
+        header(corner), ladder_netlist(*size, form=form),
+        f"Vsum vsum 0 {VLINE + voff}", f"Vdump vdump 0 {VLINE}", root_src,
+        "Vg vg 0 1.2", "Vcode code 0 0", bit_sources(level, form),
+        f"X1 vsum vdump root vg s7 s6 s5 s4 s3 s2 s1 s0 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 0 {cell}",
+        ".control", "set num_threads=1", "set wr_singlescale"] + lines + [".endc", ".end", ""])
 
 
-def read_sweep(workdir, out, i):
-    path = os.path.join(workdir, f"{out}.{i}")
-    rows = []
-    with open(path) as f:
-        names = f.readline().split()
-        for line in f:
-            if line.strip():
-                try:
-                    rows.append([float(x) for x in line.split()])
-                except ValueError:
-                    raise SweepError(f"{path}: unparsed line {line!r}") from None
-    if len(rows) != 256 or any(len(r) != len(names) for r in rows):
-        raise SweepError(f"{path}: expected 256 rows of {len(names)} columns")
-    return names, rows
+def find_vg(corner, size, root, current, workdir, tag):
+    """The vg at which the ladder, root held at `root`, sinks `current` (code 0)."""
+    name = f"vg_{tag}"
+    run(_ladder_deck(corner, size, "switch", ["dc Vg 0.6 2.2 0.005", f"wrdata {name}.dat i(Vroot)"],
+                     ("volt", root)), workdir, name)
+    pts = load(Path(workdir) / f"{name}.dat", 2)
+    for (v0, i0), (v1, i1) in zip(pts, pts[1:]):
+        if i0 <= current <= i1:
+            return v0 + (current - i0) * (v1 - v0) / (i1 - i0)
+    raise SweepError(f"{tag}: the ladder never sinks {current:.3g} A with root at {root} V")
 
 
-def find_vg(W, L, root_target, section="tt", temp=27, vdd=1.8, workdir=None):
-    """The vg that puts root at root_target, code 0 (root does not move with code)."""
-    d = [f"* vg for root = {root_target} V, W={W} L={L}"] + header(section, temp)
-    d += [ladder_netlist(W, L), f"Vsum vsum 0 {VLINE}", f"Vdump vdump 0 {VLINE}",
-          f"Iroot root 0 {IREF}", "Vg vg 0 1.0", "Vcode code 0 0"] + bit_sources(vdd)
-    d += ["X1 vsum vdump root vg s7 s6 s5 s4 s3 s2 s1 s0 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 0 elver_ladder",
-          ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-          "dc Vg 0.6 1.6 0.005", "wrdata vgroot.dat v(root)", ".endc", ".end", ""]
-    name = f"vg_{section}_{temp}_L{L}"
-    run_ngspice("\n".join(d), workdir, name)
-    path = os.path.join(workdir, "vgroot.dat")
-    pts = []
-    with open(path) as f:
-        f.readline()
-        for line in f:
-            if line.strip():
-                pts.append([float(x) for x in line.split()])
-    os.remove(path)
-    for (v0, r0), (v1, r1) in zip(pts, pts[1:]):
-        if r0 <= root_target <= r1:
-            return v0 + (root_target - r0) * (v1 - v0) / (r1 - r0)
-    raise SweepError(f"root never reaches {root_target} V for vg 0.6..1.6 V (L={L}, {section})")
+def code_sweep(corner, size, vg, root, workdir, tag, form="switch", voff=0.0):
+    """INL and DNL (LSB of the sweep's own span) of the current into vsum; root a source or sink."""
+    name = f"codes_{tag}"
+    run(_ladder_deck(corner, size, form, [f"alter Vg dc={vg}", "dc Vcode 0 255 1",
+                                          f"wrdata {name}.dat i(Vsum) v(root)"], root, voff),
+        workdir, name)
+    rows = load(Path(workdir) / f"{name}.dat", 3, 256)
+    isum = [-r[1] for r in rows]
+    lsb = abs(isum[-1] - isum[0]) / 255
+    inl, dnl, inl_k, _ = inl_dnl(isum, lsb=lsb)
+    return inl, dnl, inl_k, rows[0][2]
 
 
-def gate_charge(W, L, vg, form, workdir):
-    """Charge a 0 -> 255 step (1 ns edges) draws from the vg rail, in pC.
-
-    Product form: the units' gates stay on the vg source; its net charge over the step
-    (peak of the running integral) is what the rail gives. Published form: the rising
-    switch-unit gates are charged from vg (the falling ones dump into vss), plus the
-    vg source's own share.
-    """
-    cell = "elver_ladder" if form == "switch" else "elver_ladder_units"
-    hi = 1.8 if form == "switch" else vg
-    d = [f"* gate charge, form {form}, W={W} L={L}"] + header()
-    d += [ladder_netlist(W, L, form), f"Vsum vsum 0 {VLINE}", f"Vdump vdump 0 {VLINE}",
-          f"Iroot root 0 {IREF}", f"Vg vg 0 {vg}"]
-    for k in range(8):
-        d.append(f"Vs{k} s{k} 0 PWL(0 0 100n 0 101n {hi})")
-        d.append(f"Vsb{k} sb{k} 0 PWL(0 {hi} 100n {hi} 101n 0)")
-    d += [f"X1 vsum vdump root vg s7 s6 s5 s4 s3 s2 s1 s0 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 0 {cell}"]
-    rising = "-i(Vg)" if form == "switch" else "-i(Vg)" + "".join(f"-i(Vs{k})" for k in range(8))
-    d += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-          "tran 0.05n 3u 0 0.2n", f"let irail = {rising}", "wrdata charge.dat irail",
-          ".endc", ".end", ""]
-    run_ngspice("\n".join(d), workdir, f"charge_{form}_L{L}")
-    import numpy as np
-    path = os.path.join(workdir, "charge.dat")
-    if not os.path.exists(path):
-        raise SweepError(f"gate charge ({form}, L={L}): no data")
-    t, i = np.loadtxt(path, skiprows=1, unpack=True)
-    os.remove(path)
-    if t[-1] < 3e-6 * 0.999:
-        raise SweepError(f"gate charge ({form}, L={L}): the transient stopped at {t[-1]}")
-    q = np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))])
-    q0 = np.interp(99e-9, t, q)
-    after = t >= 99e-9
-    qpeak = np.max(np.abs(q[after] - q0))
-    return qpeak * 1e12, (q[-1] - q0) * 1e12
+def point(corner, size, workdir, tag, root=None, voffs=(0.0,)):
+    """vg for the corner's Iref with root held, then INL at each line offset."""
+    temp = CORNERS[corner][2]
+    root = ROOT_AT[temp] if root is None else root
+    current = iref(corner, workdir)
+    vg = find_vg(corner, size, root, current, workdir, tag)
+    res = {"corner": corner, "W": size[0], "L_unit": size[1] * size[2], "series": size[2],
+           "root": root, "iref_ua": current * 1e6, "vg": vg}
+    for voff in voffs:
+        inl, dnl, inl_k, _ = code_sweep(corner, size, vg, ("volt", root), workdir,
+                                        f"{tag}_{voff * 1e3:+.0f}", voff=voff)
+        key = "" if voff == 0 else f"_{voff * 1e3:+.0f}mv"
+        res[f"inl{key}"], res[f"dnl{key}"] = inl, dnl
+        if voff == 0:
+            res["inl_curve"] = inl_k
+    return res
 
 
-def mismatch_deck(W, L, vg, n=SAMPLES, out="mm.dat"):
-    d = [f"* mismatch: {n} ladder copies, W={W} L={L}, vg={vg}"] + header(mismatch=True)
-    d += [ladder_netlist(W, L), f"Vdump vdump 0 {VLINE}", f"Vg vg 0 {vg}", "Vcode code 0 0"]
-    d += bit_sources(1.8)
-    cols = []
-    for j in range(n):
-        d += [f"Vsum{j} vsum{j} 0 {VLINE}", f"Iroot{j} root{j} 0 {IREF}",
-              f"X{j} vsum{j} vdump root{j} vg s7 s6 s5 s4 s3 s2 s1 s0 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 0 elver_ladder"]
-        cols.append(f"i(Vsum{j})")  # negated on reading: a leading minus would join the list
-    d += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-          "dc Vcode 0 255 1", f"wrdata {out} " + " ".join(cols), ".endc", ".end", ""]
-    return "\n".join(d)
+def unit_of_length(total):
+    """Unit of total length `total` at the product's W/L: one device up to 20 um, else series."""
+    series = max(1, math.ceil(total / 20 - 1e-9))
+    return (round(total * RATIO, 3), total / series, series, PRODUCT[3])
 
 
-def sweep_length(L, root_target, workdir, vg_offsets, do_gate=True, do_mm=True):
-    W, L = unit_size(L)
-    vg = round(find_vg(W, L, root_target, workdir=workdir), 4)
-    res = {"L": L, "W": W, "vg": vg}
-    vgs = [round(vg + dv, 4) for dv in vg_offsets]
-    rows_vg = []
-    for form in (("switch", "units") if do_gate else ("switch",)):
-        out = f"sweep_{form}_L{L}"
-        run_ngspice(code_sweep_deck(W, L, vgs, form, out=out), workdir, out)
-        for i, v in enumerate(vgs):
-            names, rows = read_sweep(workdir, out, i)
-            isum = [-r[1] for r in rows]  # current into the ladder from vsum
-            inl, dnl, inl_k, _ = inl_dnl(isum, lsb=LSB_A)
-            root = sum(r[2] for r in rows) / len(rows)
-            n0 = rows[0][3]
-            gain = (isum[-1] - isum[0]) / (255 * LSB_A)
-            rows_vg.append({"L": L, "W": W, "form": form, "vg": v, "root": root, "n0_code0": n0,
-                            "inl_lsb": inl, "dnl_lsb": dnl, "gain": gain})
-            if form == "switch" and abs(v - vg) < 1e-9:
-                res.update(inl_lsb=inl, dnl_lsb=dnl, root=root, gain=gain,
-                           inl_curve=inl_k)
-    if "inl_lsb" not in res:
-        raise SweepError(f"L={L}: the nominal vg was not in the vg list")
-    if do_gate:
-        res["q_switch_pc"], res["qnet_switch_pc"] = gate_charge(W, L, vg, "switch", workdir)
-        res["q_units_pc"], res["qnet_units_pc"] = gate_charge(W, L, vg, "units", workdir)
-    if do_mm:
-        out = f"mm_L{L}"
-        run_ngspice(mismatch_deck(W, L, vg, out=out), workdir, out)
-        _, cols = read_wrdata(os.path.join(workdir, out), SAMPLES)
+# PARTS OF THE SWEEP
+
+def lengths(lens, workdir, pool):
+    jobs = [(c, L) for L in lens for c in ("tt_1v8_27", "ss_1v7_m40", "ss_1v7_125")]
+    return list(pool.map(lambda j: point(j[0], unit_of_length(j[1]), workdir, f"len{j[1]}_{j[0]}"),
+                         jobs))
+
+
+def gate(workdir, pool):
+    """INL against vg at tt with an ideal 10 uA sink, both switch forms."""
+    size = PRODUCT
+    vgs = [round(1.40 + 0.05 * i, 2) for i in range(9)]
+
+    def one(job):
+        form, vg = job
+        inl, dnl, _, root = code_sweep("tt_1v8_27", size, vg, ("sink", 10e-6), workdir,
+                                       f"gate_{form}_{vg}", form=form)
+        return {"form": form, "vg": vg, "root": root, "inl": inl, "dnl": dnl}
+    return list(pool.map(one, [(f, v) for f in ("switch", "units") for v in vgs]))
+
+
+def drop(workdir, pool):
+    roots = [0.08, 0.12, 0.16, 0.20, 0.24]
+    return list(pool.map(lambda r: point("tt_1v8_27", PRODUCT, workdir, f"drop{r}", root=r,
+                                         voffs=(0.0, 1e-3, -1e-3)), roots))
+
+
+def corners(workdir, pool):
+    return list(pool.map(lambda c: point(c, PRODUCT, workdir, f"corner_{c}",
+                                         voffs=(0.0, 1e-3, -1e-3)), CORNERS))
+
+
+def area(workdir, pool):
+    """Worst DNL over SAMPLES ladder copies in one deck (tt_mm, fixed seed) per unit size."""
+    def one(size):
+        w, length, series = size
+        full = (w, length, series, PRODUCT[3])
+        tag = f"area_{w}_{series}x{length}"
+        current = iref("tt_1v8_27", workdir)
+        vg = find_vg("tt_1v8_27", full, ROOT_AT[27], current, workdir, tag)
+        d = [f"* mismatch, {SAMPLES} ladders, W={w} L={series}x{length}",
+             header("tt_1v8_27", mismatch=True), ladder_netlist(*full), f"Vdump vdump 0 {VLINE}",
+             f"Vg vg 0 {vg}", "Vcode code 0 0", bit_sources(1.8, "switch")]
+        for j in range(SAMPLES):
+            d += [f"Vsum{j} vsum{j} 0 {VLINE}", f"Vroot{j} root{j} 0 {ROOT_AT[27]}",
+                  f"X{j} vsum{j} vdump root{j} vg s7 s6 s5 s4 s3 s2 s1 s0 sb7 sb6 sb5 sb4 sb3 "
+                  "sb2 sb1 sb0 0 elver_ladder"]
+        d += [".control", "set num_threads=1", "set wr_singlescale", "dc Vcode 0 255 1",
+              f"wrdata {tag}.dat " + " ".join(f"i(Vsum{j})" for j in range(SAMPLES)),
+              ".endc", ".end", ""]
+        run("\n".join(d), workdir, tag)
+        rows = load(Path(workdir) / f"{tag}.dat", SAMPLES + 1, 256)
         worst = []
-        for c in cols:
-            _, dnl, _, _ = inl_dnl([-x for x in c], lsb=LSB_A)
-            worst.append(dnl)
-        mean = sum(worst) / len(worst)
-        sd = math.sqrt(sum((x - mean) ** 2 for x in worst) / (len(worst) - 1))
-        res.update(dnl_mm_max=max(worst), dnl_mm_mean=mean, dnl_mm_sigma=sd, dnl_mm=worst)
-    return res, rows_vg
+        for j in range(SAMPLES):
+            col = [-r[j + 1] for r in rows]
+            worst.append(inl_dnl(col, lsb=abs(col[-1] - col[0]) / 255)[1])
+        mean = sum(worst) / SAMPLES
+        sd = math.sqrt(sum((x - mean) ** 2 for x in worst) / (SAMPLES - 1))
+        return {"W": w, "L_unit": length * series, "area_um2": w * length * series, "vg": vg,
+                "dnl_max": max(worst), "dnl_mean": mean, "dnl_sigma": sd}
+    return list(pool.map(one, AREAS))
 
 
-def corner_check(L, root_target, workdir):
-    """Per corner: vg for root = target, and at that vg the MSB unit's reverse share
-    I_R/I_F at the lines and the pinch-off VP from an EKV fit of one unit's forward current."""
-    W, L = unit_size(L)
-    out = []
-    for name, (sec, vdd, temp) in CORNERS.items():
-        vg = find_vg(W, L, root_target, sec, temp, vdd, workdir)
-        vp, ispec = pinch_off(W, L, vg, sec, temp, workdir, name)
-        ut = 8.617e-5 * (temp + 273.15)
-        out.append({"corner": name, "L": L, "W": W, "vg": vg, "root": root_target,
-                    "vp": vp, "vline_minus_vp": VLINE - vp, "vp_minus_root_ut": (vp - root_target) / ut,
-                    "ispec_ua": ispec * 1e6})
-    return out
+# OUTPUT
 
-
-def pinch_off(W, L, vg, sec, temp, workdir, name):
-    """VP of one unit at gate vg: fit I_F(VS) = Is ln^2(1 + exp((VP - VS)/(2 UT))), drain at 1.5 V."""
-    import numpy as np
-    d = [f"* pinch-off at {name}"] + header(sec, temp)
-    d += [f"XM d g s 0 sky130_fd_pr__nfet_01v8 W={W} L={L} {junctions(W)}",
-          "Vd d 0 1.5", f"Vgg g 0 {vg}", "Vs s 0 0",
-          ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-          "dc Vs 0 0.8 0.005", "wrdata vp.dat i(Vd)", ".endc", ".end", ""]
-    run_ngspice("\n".join(d), workdir, f"vp_{name}")
-    data = np.loadtxt(os.path.join(workdir, "vp.dat"), skiprows=1)
-    os.remove(os.path.join(workdir, "vp.dat"))
-    vs, i = data[:, 0], -data[:, 1]
-    ut = 8.617e-5 * (temp + 273.15)
-    sel = (i > 1e-9) & (i < 200e-6)
-    best = None
-    for vp in np.arange(0.0, 1.2, 0.0005):
-        f = np.log(1 + np.exp((vp - vs[sel]) / (2 * ut))) ** 2
-        # best Is for this VP in log space
-        lis = np.mean(np.log(i[sel]) - np.log(f))
-        err = np.sum((np.log(i[sel]) - lis - np.log(f)) ** 2)
-        if best is None or err < best[0]:
-            best = (err, vp, math.exp(lis))
-    return best[1], best[2]
-
-
-def write_csv(path, rows, keys):
-    with open(path, "w", newline="") as f:
+def write_csv(name, rows):
+    OUT_DIR.mkdir(parents=True, exist_ok=True)
+    keys = [k for k in rows[0] if k != "inl_curve"]
+    with open(OUT_DIR / f"{name}.csv", "w", newline="") as f:
         w = csv.DictWriter(f, fieldnames=keys, extrasaction="ignore")
         w.writeheader()
         for r in rows:
-            w.writerow({k: (f"{r[k]:.6g}" if isinstance(r[k], float) else r[k]) for k in keys})
+            w.writerow({k: (f"{v:.5g}" if isinstance(v, float) else v) for k, v in r.items()
+                        if k in keys})
 
 
-def plot(results, path, run_name):
+def plot(parts):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    Ls = [r["L"] for r in results]
-    fig, ax = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
-    ax[0].plot(Ls, [r["inl_lsb"] for r in results], "o-", label="INL (tt)")
-    ax[0].plot(Ls, [r["dnl_lsb"] for r in results], "s--", label="DNL (tt)")
-    ax[0].set_xlabel(f"unit L (um), W x L = {AREA} um2")
-    ax[0].set_ylabel("LSB")
-    ax[0].legend()
-    ax[0].grid(alpha=0.3)
-    if all("dnl_mm_sigma" in r for r in results):
-        ax[1].plot(Ls, [r["dnl_mm_sigma"] for r in results], "o-", label="sigma of worst DNL")
-        ax[1].plot(Ls, [r["dnl_mm_max"] for r in results], "s--", label="worst DNL of 30")
-        ax[1].axhline(0.5, color="r", lw=0.8, label="DNL limit 0.5 LSB")
-        ax[1].set_xlabel("unit L (um)")
-        ax[1].set_ylabel("LSB")
-        ax[1].legend(fontsize=8)
-        ax[1].grid(alpha=0.3)
-    fig.suptitle(f"elver_ladder sweep, tt 27 C, root {results[0]['root']:.2f} V; run: {run_name}",
-                 fontsize=9)
+    fig, ax = plt.subplots(2, 2, figsize=(9, 6.5))
+    names = {"tt_1v8_27": "tt 27 C", "ss_1v7_m40": "ss -40 C", "ss_1v7_125": "ss 125 C"}
+    for corner, label in names.items():
+        pts = sorted((r["L_unit"], r["inl"]) for r in parts["lengths"] if r["corner"] == corner)
+        ax[0, 0].plot(*zip(*pts), "o-", label=label)
+    ax[0, 0].set(xlabel="unit length (um), W/L 1/9", ylabel="INL (LSB)", yscale="log",
+                 title="INL against unit length")
+    for form, label in (("switch", "switches rail to rail"), ("units", "units gated 0 / vg")):
+        pts = [(r["vg"], r["inl"]) for r in parts["gate"] if r["form"] == form]
+        ax[0, 1].plot(*zip(*pts), "o-", label=label)
+    ax[0, 1].set(xlabel="vg (V), 10 uA sink, tt", ylabel="INL (LSB)", yscale="log",
+                 title="INL against gate drive")
+    rows = parts["drop"]
+    ax[1, 0].plot([VLINE - r["root"] for r in rows], [r["inl"] for r in rows], "o-", label="0 mV")
+    ax[1, 0].plot([VLINE - r["root"] for r in rows],
+                  [max(r["inl_+1mv"], r["inl_-1mv"]) for r in rows], "o-", label="+-1 mV")
+    ax[1, 0].set(xlabel="drop from the lines to root (V), tt", ylabel="INL (LSB)",
+                 title="line offset against drop")
+    rows = parts["area"]
+    ax[1, 1].plot([r["area_um2"] for r in rows], [r["dnl_max"] for r in rows], "o-",
+                  label="worst of 30")
+    ax[1, 1].plot([r["area_um2"] for r in rows], [r["dnl_sigma"] for r in rows], "o-",
+                  label="sigma")
+    ax[1, 1].set(xlabel="unit area (um2), W/L 1/9", ylabel="DNL (LSB)",
+                 title="mismatch run, tt")
+    for a in ax.flat:
+        a.grid(True, which="both", alpha=0.3)
+        a.legend(fontsize=8)
+    fig.suptitle("elver_ladder alone: make ladder-sweep (lines 0.5 V, reltol 1e-6)")
     fig.tight_layout()
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    fig.savefig(path)
+    PLOT.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(PLOT, dpi=80)
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--L", type=float, default=16, help="unit channel length, um")
-    ap.add_argument("--all", action="store_true", help="sweep L = 4 6 8 12 16 20")
-    ap.add_argument("--root", type=float, default=0.28, help="root target, V (sets vg)")
-    ap.add_argument("--corners", action="store_true", help="root/pinch-off check at five corners")
-    ap.add_argument("--jobs", type=int, default=2)
-    ap.add_argument("--out", default=os.path.join(ROOT_DIR, "build", "ladder_sweep"))
-    ap.add_argument("--plot", default=os.path.join(ROOT_DIR, "docs", "plots", "ladder_sweep.png"))
-    a = ap.parse_args(argv)
-    a.out = os.path.abspath(a.out)
-    os.makedirs(a.out, exist_ok=True)
-    Ls = ALL_L if a.all else [int(a.L) if a.L == int(a.L) else a.L]
-    offsets = [-0.10, -0.05, 0.0, 0.05, 0.10, 0.15]
-
-    def one(L):
-        wd = tempfile.mkdtemp(prefix=f"L{L}_", dir=a.out)
-        return sweep_length(L, a.root, wd, offsets)
-
-    try:
-        with ThreadPoolExecutor(max_workers=a.jobs) as ex:
-            done = list(ex.map(one, Ls))
-        corners = corner_check(Ls[0] if not a.all else 16, a.root, a.out) if a.corners else []
-    except SweepError as e:
-        print(f"ladder_sweep: {e}", file=sys.stderr)
-        return 1
-    results = [r for r, _ in done]
-    vgrows = [x for _, rows in done for x in rows]
-    write_csv(os.path.join(a.out, "ladder_sweep.csv"), results,
-              ["L", "W", "vg", "root", "gain", "inl_lsb", "dnl_lsb", "q_switch_pc", "qnet_switch_pc",
-               "q_units_pc", "qnet_units_pc", "dnl_mm_mean", "dnl_mm_sigma", "dnl_mm_max"])
-    write_csv(os.path.join(a.out, "ladder_vg.csv"), vgrows,
-              ["L", "W", "form", "vg", "root", "n0_code0", "gain", "inl_lsb", "dnl_lsb"])
-    with open(os.path.join(a.out, "ladder_inl.csv"), "w") as f:
-        f.write("code," + ",".join(f"L{r['L']}" for r in results) + "\n")
-        for k in range(256):
-            f.write(f"{k}," + ",".join(f"{r['inl_curve'][k]:.5f}" for r in results) + "\n")
-    if corners:
-        write_csv(os.path.join(a.out, "ladder_corners.csv"), corners,
-                  ["corner", "L", "W", "vg", "root", "vp", "vline_minus_vp", "vp_minus_root_ut",
-                   "ispec_ua"])
-    for r in results:
-        print(f"L = {r['L']} W = {r['W']} vg = {r['vg']:.4f} root = {r['root']:.4f} "
-              f"inl_lsb = {r['inl_lsb']:.4f} dnl_lsb = {r['dnl_lsb']:.4f} gain = {r['gain']:.5f} "
-              f"q_switch_pc = {r['q_switch_pc']:.3g} q_units_pc = {r['q_units_pc']:.3g} "
-              f"dnl_mm_sigma = {r['dnl_mm_sigma']:.4f} dnl_mm_max = {r['dnl_mm_max']:.4f}")
-    for x in vgrows:
-        print(f"  L = {x['L']} form = {x['form']} vg = {x['vg']:.3f} root = {x['root']:.4f} "
-              f"inl_lsb = {x['inl_lsb']:.4f} dnl_lsb = {x['dnl_lsb']:.4f}")
-    for c in corners:
-        print(f"corner {c['corner']}: vg = {c['vg']:.4f} root = {c['root']:.3f} vp = {c['vp']:.4f} "
-              f"vline - vp = {c['vline_minus_vp']:.4f} (vp - root)/UT = {c['vp_minus_root_ut']:.2f}")
-    run_name = "python3 -m elver.ladder_sweep " + (" ".join(argv) if argv else " ".join(sys.argv[1:]))
-    plot(results, a.plot, run_name.strip())
+    g = ap.add_mutually_exclusive_group(required=True)
+    g.add_argument("--L", type=float, help="one unit length in um")
+    g.add_argument("--all", action="store_true", help="the whole sweep and its plot")
+    args = ap.parse_args(argv)
+    check_product()
+    workdir = OUT_DIR / "runs"
+    if workdir.exists():
+        shutil.rmtree(workdir)
+    workdir.mkdir(parents=True)
+    with ThreadPoolExecutor(max(1, min(4, os.cpu_count() or 1))) as pool:
+        try:
+            if args.L:
+                rows = lengths([args.L], workdir, pool)
+                write_csv(f"length_{args.L:g}", rows)
+                for r in rows:
+                    print(f"L = {r['L_unit']:g} um ({r['series']} x {r['L_unit'] / r['series']:g}), "
+                          f"W = {r['W']:g} um, {r['corner']}: root {r['root']} V, vg {r['vg']:.3f} V, "
+                          f"INL {r['inl']:.3f} LSB, DNL {r['dnl']:.3f} LSB")
+                return 0
+            parts = {"lengths": lengths(LENGTHS, workdir, pool), "gate": gate(workdir, pool),
+                     "drop": drop(workdir, pool), "corners": corners(workdir, pool),
+                     "area": area(workdir, pool)}
+        except SweepError as e:
+            print(f"ladder-sweep: {e}", file=sys.stderr)
+            return 1
+    for name, rows in parts.items():
+        write_csv(name, rows)
+        print(f"{name}:")
+        for r in rows:
+            print("  " + ", ".join(f"{k} {v:.4g}" if isinstance(v, float) else f"{k} {v}"
+                                   for k, v in r.items() if k != "inl_curve"))
+    plot(parts)
+    print(f"wrote {OUT_DIR}/*.csv and {PLOT.relative_to(ROOT_DIR)}")
     return 0
 
 

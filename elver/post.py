@@ -20,7 +20,8 @@ from elver.measure import (LSB_V, MeasureError, check_log, inl_dnl, phase_margin
 
 # Columns that benches/transfer.sp writes with wrdata (transfer and lineoffset benches), in order.
 # The last four: VDS and VDSAT of the buffer's output devices XPO (pfet) and XNO (nfet), R5.
-TRANSFER_COLS = ("out", "root", "vsum", "vline", "vg", "po_vds", "po_vdsat", "no_vds", "no_vdsat")
+TRANSFER_COLS = ("out", "root", "vsum", "vline", "vg", "po_vds", "po_vdsat", "no_vds", "no_vdsat",
+                 "margin")
 # Columns that benches/settling.sp writes: output, root, vg and the bits b7 and b0.
 SETTLING_COLS = ("out", "root", "vg", "b7", "b0")
 
@@ -50,7 +51,7 @@ def transfer(d):
     codes = [round(x[i]) for i in keep]
     if codes != list(range(256)):
         raise MeasureError("the sweep does not hold codes 0..255 once each, in order")
-    out, root, vsum, vline, vg, po_vds, po_vdsat, no_vds, no_vdsat = (
+    out, root, vsum, vline, vg, po_vds, po_vdsat, no_vds, no_vdsat, margin = (
         [col[i] for i in keep] for col in cols)
     inl, dnl, _, _ = inl_dnl(out)
     diff_mv = [1e3 * (a - b) for a, b in zip(vsum, vline)]
@@ -61,6 +62,9 @@ def transfer(d):
         ("vout_full_v", out[255]),
         ("root_min_v", min(root)),
         ("vg_v", vg[128]),
+        ("root_v", root[128]),
+        # pinch-off over the lines, from the bench's replica unit (R14)
+        ("pinchoff_margin_v", min(margin)),
         ("line_offset_mv", diff_mv[128]),
         ("line_diff_max_mv", max(abs(x) for x in diff_mv)),
         # saturation margin |VDS| - |VDSAT| of each output device at codes 0 and 255 (R5)

@@ -1,7 +1,7 @@
 """gm/ID tables of the 1.8 V devices (`make tables`), after Jespers and Murmann's
 technology sweeps: for each device, corner and channel length, one DC sweep of VGS
 at |VDS| = 0.9 V, VSB = 0, W = 10 um, through ngspice and the library the benches load
-(libs.tech/combined). Writes build/tables/DEVICE_CORNER.csv and two plots in docs/plots/.
+(libs.tech/combined). Writes build/tables/DEVICE_CORNER.csv and two plots in doc/plots/.
 
 Columns: L_um, vgs_v, id_per_w_ua_um (ID/W), gm_id (1/V), gm_gds, ft_mhz (gm / 2 pi Cgg),
 sigma_i_pct_um: the current-mismatch sigma per unit area, sigma(dI/I) x sqrt(W L) in % um,
@@ -111,7 +111,7 @@ def plots():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    os.makedirs("docs/plots", exist_ok=True)
+    os.makedirs("doc/plots", exist_ok=True)
     for device, fname in (("nfet_01v8", "tables_nfet_01v8.png"),
                           ("pfet_01v8_lvt", "tables_pfet_01v8_lvt.png")):
         fig, ax = plt.subplots(1, 3, figsize=(10, 3.2), dpi=80)
@@ -128,7 +128,7 @@ def plots():
         ax[0].legend(fontsize=6)
         fig.suptitle(f"{device}, tt 27 C, |VDS| 0.9 V (make tables)", fontsize=9)
         fig.tight_layout()
-        fig.savefig(os.path.join("docs/plots", fname))
+        fig.savefig(os.path.join("doc/plots", fname))
         plt.close(fig)
 
 
@@ -151,7 +151,7 @@ def main(argv):
         for path in ex.map(lambda dc: run(*dc), jobs):
             print("wrote", path)
     plots()
-    print("wrote docs/plots/tables_nfet_01v8.png docs/plots/tables_pfet_01v8_lvt.png")
+    print("wrote doc/plots/tables_nfet_01v8.png doc/plots/tables_pfet_01v8_lvt.png")
     return 0
 
 

@@ -115,7 +115,7 @@ def _transfer_dir(tmp_path, values, log="gmin_ok.log", rows=None):
         (tmp_path / "run.log").write_text(f.read())
     lines = []
     for k, v in enumerate(values):
-        cols = (v, 0.3, 0.5 + 1e-3, 0.5, 1.0, -0.4, -0.1, 0.5, 0.08)
+        cols = (v, 0.3, 0.5 + 1e-3, 0.5, 1.0, -0.4, -0.1, 0.5, 0.08, 0.2 + k * 1e-4)
         lines.append(" ".join(f"{k} {c}" for c in cols))
     if rows is not None:
         lines = rows(lines)
@@ -133,6 +133,8 @@ def test_post_transfer_prints_the_figures(tmp_path):
     assert figs["root_min_v"] == pytest.approx(0.3)
     assert figs["po_margin_c255_v"] == pytest.approx(0.3)
     assert figs["no_margin_c0_v"] == pytest.approx(0.42)
+    assert figs["pinchoff_margin_v"] == pytest.approx(0.2)  # the least over the codes
+    assert figs["vg_v"] == pytest.approx(1.0)
 
 
 def test_post_transfer_keeps_whole_codes_only(tmp_path):
@@ -143,7 +145,7 @@ def test_post_transfer_keeps_whole_codes_only(tmp_path):
         for line in lines:
             out.append(line)
             k = float(line.split()[0])
-            out.append(" ".join(f"{k + 0.5} {c}" for c in (9.0, 0.1, 0.5, 0.5, 1.0, -0.4, -0.1, 0.5, 0.08)))
+            out.append(" ".join(f"{k + 0.5} {c}" for c in (9.0, 0.1, 0.5, 0.5, 1.0, -0.4, -0.1, 0.5, 0.08, 0.01)))
         return out
     d = _transfer_dir(tmp_path, [float(x) for x in curve("msb_low.txt")], rows=with_half_codes)
     figs = dict(post.transfer(d))

@@ -53,7 +53,7 @@ the misses on `signoff/pending`). Worst figure over the corners that the row nam
 
 The INL miss is the ladder's: with its shunt units saturated (as the lines' offset demands),
 the kit's BSIM4 card does not keep the forward/reverse superposition that the pseudo-resistor
-ladder relies on, and the lowest INL the sweeps found is 2.2 LSB (`docs/failures.md`).
+ladder relies on, and the lowest INL the sweeps found is 2.2 LSB (`doc/failures.md`).
 
 ## Commands
 
@@ -65,9 +65,9 @@ project imports, with pip):
     make test                    # the tests: pytest known-answer tests, then the whole sign-off
                                  # run `signoff run signoff/elver.toml`, then the pending list
 
-`make tables` writes the gm/ID tables of the four devices (build/tables, docs/plots) and
+`make tables` writes the gm/ID tables of the four devices (build/tables, doc/plots) and
 `make ladder-sweep L=8` the ladder alone against channel length and gate drive
-(build/ladder_sweep, docs/plots/ladder_sweep.png).
+(build/ladder_sweep, doc/plots/ladder_sweep.png).
 
 ## Tools
 
@@ -87,4 +87,4 @@ cells and the project's own rows.
                 tables.py, ladder_sweep.py, summary.py
     tests/      known-answer tests of elver/measure.py; inputs in tests/cases/ (with their generator)
     signoff/    elver.toml, elver.limits.toml (locked), pending
-    docs/       review.md (the design review's findings and their tests), failures.md, plots/
+    doc/       review.md (the design review's findings and their tests), failures.md, plots/
