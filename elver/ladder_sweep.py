@@ -16,6 +16,7 @@ LSB = Iref / 256, at reltol 1e-6.
   gate      INL against vg at tt with an ideal 10 uA sink at root, for the product's switches
             (driven rail to rail) and the published form (each 2R split into two units whose
             gates swing between 0 and vg)
+  switches  INL against the switches' width at tt and at 125 C (slow and fast)
   drop      INL with 0 and +-1 mV between the lines against the drop from the lines to root
   corners   INL, DNL and vg at the five corners, with 0 and +-1 mV between the lines
   area      worst DNL over 30 fixed-seed mismatch samples (tt_mm) against unit area
@@ -59,6 +60,7 @@ CORNERS = {  # name: (process, vdd, temp, resistor and capacitor section)
     "ff_1v9_125": ("ff", 1.9, 125, "low"),
 }
 LENGTHS = [4, 6, 8, 12, 16, 20, 36, 54]
+SWITCH_WIDTHS = [10, 20, 40, 100, 400]
 AREAS = [(2, 18, 1), (3, 13.5, 2), (4, 18, 2), (5, 15, 3), (6, 18, 3)]  # W, device L, series
 
 
@@ -285,6 +287,18 @@ def gate(workdir, pool):
     return list(pool.map(one, [(f, v) for f in ("switch", "units") for v in vgs]))
 
 
+def switches(workdir, pool):
+    """INL against the switches' width at tt and both hot corners (Ron against leakage)."""
+    jobs = [(c, w) for w in SWITCH_WIDTHS for c in ("tt_1v8_27", "ss_1v7_125", "ff_1v9_125")]
+
+    def one(job):
+        corner, w = job
+        r = point(corner, PRODUCT[:3] + (w,), workdir, f"switch{w}_{corner}")
+        r["W_switch"] = w
+        return r
+    return list(pool.map(one, jobs))
+
+
 def drop(workdir, pool):
     roots = [0.08, 0.12, 0.16, 0.20, 0.24]
     return list(pool.map(lambda r: point("tt_1v8_27", PRODUCT, workdir, f"drop{r}", root=r,
@@ -400,6 +414,7 @@ def main(argv=None):
                           f"INL {r['inl']:.3f} LSB, DNL {r['dnl']:.3f} LSB")
                 return 0
             parts = {"lengths": lengths(LENGTHS, workdir, pool), "gate": gate(workdir, pool),
+                     "switches": switches(workdir, pool),
                      "drop": drop(workdir, pool), "corners": corners(workdir, pool),
                      "area": area(workdir, pool)}
         except SweepError as e:

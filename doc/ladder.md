@@ -1,0 +1,155 @@
+# The ladder: what changed from the published circuit, and why
+
+The ladder of elver-ladder is Vittoz's MOS R-2R ladder ("A basic property of MOS
+transistors and its circuit implications", sections "Concept of pseudo-resistor" and
+"R-2R D/A converter"): identical nfet_01v8 units that share one gate voltage vg, all in the
+one substrate, with 8 shunt units (2R), 7 series elements (R, two units in parallel) and a
+termination (2R). Bit k steers the current of shunt k to the output line vsum or to the
+dump line vdump. We keep that network and change four things. Each is backed by
+`make ladder-sweep` (the ladder alone, lines held at 0.5 V, root held at the voltage that
+elver_vi gives it, vg set for the corner's Iref, reltol 1e-6). All figures in this note come
+from one run of `python3 -m elver.ladder_sweep --all` on this ladder; its data are in
+build/ladder_sweep/*.csv and its plot is `plots/ladder_sweep.png`.
+
+## The region: units below pinch-off
+
+In the published circuit the shunts and the termination are saturated, so both lines are
+pseudo-grounds and the split does not depend on their voltages. We built that first. With
+the kit's BSIM4 card, a unit at the LSB end works in weak inversion at a VDS of about
+UT ln 2 and conducts about 8 % more than F(VS) - F(VD). The split ratio then runs from 1.83
+to 2.04 and the INL stayed above 2.1 LSB at every L, W/L and vg tried (failures note 1).
+
+The units now work with their pinch-off above the lines at every corner. They are
+strong-inversion resistors, where the card keeps forward/reverse superposition, and the
+network is linear in its pseudo-voltages, so the division does not depend on vg. The price
+is that the lines are no longer pseudo-grounds. The division needs vsum = vdump, and a
+difference between them is an error (see "The lines" below).
+
+The unit is W/L = 4/36, drawn as two nfet_01v8 W=4 L=18 in series. Both sizes lie inside
+the kit's bins (W 3 to 5 um, L 8 to 20 um) and away from their edges.
+
+## Channel length
+
+At the product's W/L of 1/9, INL against the unit's length (one device up to 20 um, series
+devices beyond; root 0.24 V at -40 C, 0.20 V at 27 C, 0.15 V at 125 C):
+
+| unit length | devices | INL tt 27 C | INL ss -40 C | INL ss 125 C | vg at ss 125 C |
+|---|---|---|---|---|---|
+| 4 um | 1 x 4 | 0.39 | 0.31 | 0.66 | 1.80 V |
+| 8 um | 1 x 8 | 0.30 | 0.28 | 0.47 | 1.72 V |
+| 12 um | 1 x 12 | 0.24 | 0.25 | 0.28 | 1.66 V |
+| 16 um | 1 x 16 | 0.20 | 0.25 | 0.17 | 1.62 V |
+| 20 um | 1 x 20 | 0.18 | 0.24 | 0.09 | 1.61 V |
+| 36 um | 2 x 18 | 0.05 | 0.07 | 0.10 | 1.57 V |
+| 54 um | 3 x 18 | 0.02 | 0.08 | 0.16 | 1.56 V |
+
+Below 20 um the units are narrow (W = L / 9, under 2.3 um), so these rows carry
+narrow-width effects as well as short-channel ones. The INL falls with length until about
+36 um and then stays near 0.1 LSB. We take two devices of 18 um: the ladder-alone INL is
+0.05 to 0.10 LSB at tt and both temperature extremes, inside the architecture's 0.25 LSB for
+the ladder alone. A longer unit adds gate capacitance on vg and area with no gain in INL.
+
+## Gate drive
+
+The units keep one constant vg; only the branch switches move. The switches are nfet_01v8
+W=40 L=0.15, driven rail to rail from vdd logic by elver_drv, so their gate charge never
+touches vg. The published form, each 2R leg split into two units whose gates swing between
+0 and vg, is the comparison. With an ideal 10 uA sink at root (tt), INL against vg:
+
+| vg | root | product's switches | units gated 0 / vg |
+|---|---|---|---|
+| 1.40 V | 0.13 V | 0.24 LSB | 0.25 LSB |
+| 1.50 V | 0.18 V | 0.06 LSB | 0.08 LSB |
+| 1.55 V | 0.19 V | 0.04 LSB | 0.04 LSB |
+| 1.60 V | 0.21 V | 0.07 LSB | 0.06 LSB |
+| 1.70 V | 0.24 V | 0.13 LSB | 0.11 LSB |
+| 1.80 V | 0.27 V | 0.17 LSB | 0.15 LSB |
+
+Both forms give the same INL to within 0.03 LSB, so the choice rests on the gate rail. In
+the published form a full-scale step charges eight units' gates from the vg rail, 144 um2
+each (an estimate of 1.3 pF each at the kit's 8.9 fF/um2, about 15 pC at vg 1.5 V, design
+review R1), while the product's switches take their few tens of fF from vdd. Below 1.5 V the
+pinch-off comes near the lines and the INL rises. Above 1.6 V the units' resistance falls,
+so the switches' resistance weighs more.
+
+The switches' width trades their resistance against their junction leakage at 125 C
+(INL in LSB, product's units, root as elver_vi holds it):
+
+| switch W | tt_1v8_27 | ss_1v7_125 | ff_1v9_125 |
+|---|---|---|---|
+| 10 um | 0.09 | 0.06 | 0.21 |
+| 20 um | 0.06 | 0.06 | 0.19 |
+| 40 um | 0.05 | 0.10 | 0.20 |
+| 100 um | 0.05 | 0.24 | 0.31 |
+| 400 um | 0.04 | 1.02 | 0.89 |
+
+From 10 to 40 um the worst corner moves by less than 0.02 LSB. We take W=40, whose
+resistance (about 30 Ohm at vdd 1.8 V) is 0.05 % of the MSB unit, so a slower switch
+driver or a lower supply leaves the INL where it is.
+
+## The lines
+
+The dump line vdump is the supplied vline, and vsum is held at vref by the buffer, so the
+buffer's offset stands between the lines. With the units as resistors, the error of a
+difference dV is about 256 x dV / (2 x drop) LSB, and the drop from the lines to root sets
+it. At tt, INL with 0 and +-1 mV between the lines against root:
+
+| root | drop | INL, 0 mV | INL, worst of +-1 mV | vg |
+|---|---|---|---|---|
+| 0.08 V | 0.42 V | 0.54 | 0.62 | 1.31 V |
+| 0.12 V | 0.38 V | 0.30 | 0.45 | 1.38 V |
+| 0.16 V | 0.34 V | 0.12 | 0.40 | 1.46 V |
+| 0.20 V | 0.30 V | 0.05 | 0.44 | 1.56 V |
+| 0.24 V | 0.26 V | 0.13 | 0.62 | 1.69 V |
+
+A lower root gives a larger drop but brings the pinch-off down towards the lines, so the
+INL at 0 mV rises below 0.16 V. We hold root near 0.2 V at 27 C, where 1 mV costs about 0.4
+LSB. Nothing in the ladder holds the lines equal. The buffer does that, and its total offset
+(systematic plus random 3 sigma) is held within +-1 mV by its own offset-nulling loop,
+which the rows `line_offset` and `inl_line_offset` judge.
+
+## Temperature and process
+
+The units' current factor swings with mobility (about x1.6 at -40 C and x0.6 at 125 C) and
+Iref with the sheet resistance (8.3 to 12.0 uA). With root held flat, the pinch-off margin
+shrinks at the cold corners while vg rises past vdd at ss_1v7_125. elver_vi therefore holds
+root on a voltage that falls with temperature. With root at 0.24 V, 0.20 V and 0.15 V:
+
+| corner | Iref | root | vg | INL | INL, worst of +-1 mV | DNL |
+|---|---|---|---|---|---|---|
+| tt_1v8_27 | 9.96 uA | 0.20 V | 1.56 V | 0.05 | 0.44 | 0.08 |
+| ss_1v7_m40 | 9.04 uA | 0.24 V | 1.47 V | 0.07 | 0.45 | 0.09 |
+| ss_1v7_125 | 8.28 uA | 0.15 V | 1.57 V | 0.10 | 0.42 | 0.12 |
+| ff_1v9_m40 | 11.98 uA | 0.24 V | 1.56 V | 0.14 | 0.56 | 0.29 |
+| ff_1v9_125 | 10.97 uA | 0.15 V | 1.78 V | 0.20 | 0.55 | 0.40 |
+
+vg stays 0.13 V under vdd at ss_1v7_125 and 0.12 V under it at ff_1v9_125. The fast corners
+read the highest INL because vg is high there and the units' resistance is low against the
+switches.
+
+## Mismatch and area
+
+sigma of the worst DNL against unit area at W/L 1/9, 30 fixed-seed samples (tt_mm, seed 1)
+with root at 0.20 V:
+
+| unit | area | worst DNL of 30 | mean | sigma |
+|---|---|---|---|---|
+| 2 x 18 (one device) | 36 um2 | 0.62 | 0.40 | 0.12 |
+| 3 x 27 (2 x 13.5) | 81 um2 | 0.36 | 0.16 | 0.08 |
+| 4 x 36 (2 x 18) | 144 um2 | 0.20 | 0.08 | 0.04 |
+| 5 x 45 (3 x 15) | 225 um2 | 0.15 | 0.06 | 0.03 |
+| 6 x 54 (3 x 18) | 324 um2 | 0.12 | 0.06 | 0.02 |
+
+The product's 144 um2 units leave 0.3 LSB of the 0.5 LSB DNL limit for the buffer's random
+offset, which enters DNL through the lines. These runs use the benches' library
+(libs.tech/combined); the kit's per-bin files give a larger A_VT for some bins, which is one
+more reason to keep the units inside one bin.
+
+## The ladder loads vsum
+
+Below pinch-off the shunts on vsum are resistors to the rest of the ladder. With root open,
+the conductance from vsum to vdump is 0 at code 0, about 0.67 / R_unit at code 255 and
+2.0 / R_unit at code 85, with R_unit about 60 kOhm. The buffer's noise gain is then about
+2.1 at code 255 and 4.3 at code 85 against 1 for the saturated ladder, and its closed-loop
+bandwidth falls by those factors. The buffer's gain-bandwidth is sized for code 255 at the
+slowest corner, and its phase margin is judged at code 0, where the ladder adds nothing.
