@@ -3,12 +3,12 @@
 #   make test                    known-answer tests, then the whole sign-off run
 PYTHON ?= python3
 CORNER ?= tt_1v8_27
-L ?= 16
+L ?=
 CONFIG = signoff/elver.toml
 # the Python packages the project imports (elver/*.py, tests/)
 PY_PACKAGES = pytest numpy matplotlib
 
-.PHONY: deps tables ladder-sweep dac test layout extract model datasheet clean
+.PHONY: deps tables ladder-sweep dac test convergence model datasheet clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PY_PACKAGES)
@@ -16,8 +16,9 @@ deps:
 tables: deps
 	$(PYTHON) -m elver.tables
 
+# make ladder-sweep L=4: one unit length; without L, the whole sweep and its plot
 ladder-sweep: deps
-	$(PYTHON) -m elver.ladder_sweep --L $(L)
+	$(PYTHON) -m elver.ladder_sweep $(if $(L),--L $(L),--all)
 
 # one corner through signoff sim: transfer (no mismatch samples), settling, buffer and bias loops.
 # signoff sim exits 1 on a missed row; every bench still runs (the leading -), and the summary
@@ -35,8 +36,15 @@ test: deps
 	@echo "--- signoff/pending (open items, each with its reason) ---"
 	@cat signoff/pending
 
-layout extract model datasheet:
-	@echo "make $@: not built yet (issue 3 of the plan); see signoff/pending" >&2; exit 1
+# the benches that judge INL, DNL, an offset or an output level, at reltol 1e-5 and 1e-6
+JUDGING = transfer settling startup
+convergence: deps
+	-signoff sim $(CONFIG) $(JUDGING) --corner $(CORNER) --samples 0 --out build/convergence/reltol_1e-5
+	-signoff sim $(CONFIG) $(JUDGING) --corner $(CORNER) --samples 0 -D reltol=1e-6 --out build/convergence/reltol_1e-6
+	$(PYTHON) -m elver.convergence build/convergence/reltol_1e-5 build/convergence/reltol_1e-6
+
+model datasheet:
+	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 clean:
 	rm -rf build
