@@ -8,7 +8,7 @@ CONFIG = signoff/elver.toml
 # the Python packages the project imports (elver/*.py, tests/)
 PY_PACKAGES = pytest numpy matplotlib
 
-.PHONY: deps tables ladder-sweep dac test convergence model datasheet clean
+.PHONY: deps tables ladder-sweep dac test convergence crossings model datasheet clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PY_PACKAGES)
@@ -42,6 +42,14 @@ convergence: deps
 	-signoff sim $(CONFIG) $(JUDGING) --corner $(CORNER) --samples 0 --out build/convergence/reltol_1e-5
 	-signoff sim $(CONFIG) $(JUDGING) --corner $(CORNER) --samples 0 -D reltol=1e-6 --out build/convergence/reltol_1e-6
 	$(PYTHON) -m elver.convergence build/convergence/reltol_1e-5 build/convergence/reltol_1e-6
+
+# each block's shortest bench once at the crossings beyond the five corners (outside CI);
+# doc/crossings.md keeps the table
+CROSSINGS = ss_1v9_m40 ff_1v7_125 ff_1v7_m40 ss_lowrc_1v7_m40 ss_lowrc_1v7_125 ff_highrc_1v7_m40 ff_highrc_1v7_125
+SHORTEST = driver biasloop bufloop transfer startup
+crossings: deps
+	-signoff sim benches/crossings.toml $(SHORTEST) --corner $(shell echo $(CROSSINGS) | tr ' ' ',') --samples 0 --out build/crossings
+	$(PYTHON) -m elver.summary --crossings build/crossings
 
 model datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1

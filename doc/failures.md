@@ -4,8 +4,8 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
 
 ## 1. Ladder INL of 2 to 4 LSB with the shunts saturated (the typical INL row)
 
-- Seen: `python3 -m elver.ladder_sweep --all` (tt, 27 C, ladder alone, lines 0.5 V, ideal
-  10 uA sink): INL 6.0 / 5.0 / 3.5 / 2.4 / 3.7 / 4.5 LSB at L = 4 / 6 / 8 / 12 / 16 / 20 um
+- Seen: the first cut's ladder sweep (tt, 27 C, ladder alone, lines 0.5 V, ideal
+  10 uA sink; that version of `elver/ladder_sweep.py` is in the history): INL 6.0 / 5.0 / 3.5 / 2.4 / 3.7 / 4.5 LSB at L = 4 / 6 / 8 / 12 / 16 / 20 um
   (W x L = 900 um2); the first cut (W=56 L=16) gave 3.7 LSB. In the whole DAC with an ideal
   buffer (dev run at tt), 2.34 LSB.
 - Cause: read from the bit weights (one bit on at a time): each node's split ratio is 1.83 at
@@ -27,11 +27,11 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   (4) a second gate line for the series pairs, 1 to 6 mV below vg (a trial of the excess
   conduction's compensation): the LSB end moves towards 1 but the MSB grows heavier, INL
   2.35 -> 2.6 to 4.9 LSB; dropped.
-- Fix so far: W = 75, L = 12 (lowest saturated INL at equal area). Not fixed: the typical INL
-  row stays on the pending list with its best figure (2.34 LSB at tt in the whole DAC). Left
-  to try: a ladder whose units are resistors (pinch-off above the lines, 0.3 to 0.5 LSB)
-  with the buffer's total offset below about 0.3 mV (1.3 LSB per mV there), which needs an
-  offset-cancelled buffer.
+- Fix (second cut): the units work below pinch-off as strong-inversion resistors, W/L 4/36
+  as two L=18 devices in series, with the buffer's offset nulled to within 1 mV
+  (`doc/ladder.md`, `make ladder-sweep`). The first cut had kept W = 75, L = 12. Not fixed: the typical INL
+  row stood on the pending list with its best figure (2.34 LSB at tt in the whole DAC) until
+  the second cut.
 
 ## 2. Falling settling of 42 to 48 us: a bench fault, not the buffer's
 
@@ -91,3 +91,19 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
 - The slew boost oscillated as a relay at ss_1v7_m40 (out swinging 0.05 to 1.5 V, 3 mA
   supply peaks): an uncapped boost with Cf coupling out into vsum. Fix: each boost capped
   by a mirror at about 18 uA.
+
+## 6. Ladder below pinch-off with root held flat: cold INL against hot vg
+
+- Seen: ladder-alone code sweeps while sizing the second cut's units (the runs that
+  `make ladder-sweep` now makes, at root 0.2 V at every corner, lines 0.5 V, each corner's
+  Iref, reltol 1e-6). W/L 3/20 gave INL 0.26 (tt), 0.49 (ss_1v7_m40) and 0.13 to 0.28 LSB hot;
+  W/L 4.5/40 gave 0.04 at tt and 0.25 at ss_1v7_m40 but needed vg = 1.73 V at ss_1v7_125,
+  above its 1.7 V supply; W/L 5/40 needed 1.63 V there and still gave 0.42 LSB cold.
+- Cause: with Iref and root fixed, the pinch-off margin over the lines follows the units'
+  current factor, which is about 2.5 times larger at -40 C than at 125 C (mobility, and Iref
+  from the sheet resistance). A W/L that keeps the cold margin puts vg above vdd when hot.
+  A lower root does not help: at fixed current it brings the pinch-off down towards the
+  lines (tt, root 0.12 V: INL 0.30 against 0.05 LSB at 0.20 V).
+- Fix: root falls with temperature, about 0.24 V at -40 C, 0.20 V at 27 C and 0.15 V at
+  125 C, set by elver_vi; W/L 4/36 then gives 0.07 to 0.20 LSB at the five corners with vg
+  at most 1.58 V at ss_1v7_125 (`doc/ladder.md`, "Temperature and process").
