@@ -5,6 +5,8 @@ PYTHON ?= python3
 CORNER ?= tt_1v8_27
 L ?=
 CONFIG = signoff/elver.toml
+comma := ,
+space := $(subst ,, )
 # the Python packages the project imports (elver/*.py, tests/)
 PY_PACKAGES = pytest numpy matplotlib
 
@@ -48,8 +50,9 @@ convergence: deps
 CROSSINGS = ss_1v9_m40 ff_1v7_125 ff_1v7_m40 ss_lowrc_1v7_m40 ss_lowrc_1v7_125 ff_highrc_1v7_m40 ff_highrc_1v7_125
 SHORTEST = driver biasloop bufloop transfer startup
 crossings: deps
-	-signoff sim benches/crossings.toml $(SHORTEST) --corner $(shell echo $(CROSSINGS) | tr ' ' ',') --samples 0 --out build/crossings
-	$(PYTHON) -m elver.summary --crossings build/crossings
+	mkdir -p build
+	-signoff sim benches/crossings.toml $(SHORTEST) --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 --out build/crossings 2>&1 | tee build/crossings.log
+	$(PYTHON) -m elver.crossings build/crossings.log
 
 model datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
