@@ -1,16 +1,17 @@
 # elver-ladder: the designer's targets. Run from the project's root.
 #   make dac CORNER=ss_1v7_m40   code sweep, settling and loop gain at one corner (main job)
-#   make test                    known-answer tests, then the whole sign-off run
+#   make test                    known-answer tests, then the whole sign-off runs
+#   make layout extract          the ladder drawn (gdstk) and extracted (Magic), build/
 PYTHON ?= python3
 CORNER ?= tt_1v8_27
 L ?=
 CONFIG = signoff/elver.toml
 comma := ,
 space := $(subst ,, )
-# the Python packages the project imports (elver/*.py, tests/)
-PY_PACKAGES = pytest numpy matplotlib
+# the Python packages the project imports (elver/*.py, layout/, tests/)
+PY_PACKAGES = pytest numpy matplotlib gdstk
 
-.PHONY: deps tables ladder-sweep dac test convergence crossings model datasheet clean
+.PHONY: deps tables ladder-sweep dac test layout extract convergence crossings model datasheet clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PY_PACKAGES)
@@ -25,16 +26,18 @@ ladder-sweep: deps
 # one corner through signoff sim: transfer (no mismatch samples), settling, buffer and bias loops.
 # signoff sim exits 1 on a missed row; every bench still runs (the leading -), and the summary
 # fails when a bench left no figure.
-dac: deps
+dac: deps layout
 	-signoff sim $(CONFIG) transfer --corner $(CORNER) --samples 0
 	-signoff sim $(CONFIG) settling --corner $(CORNER) --samples 0
 	-signoff sim $(CONFIG) bufloop --corner $(CORNER) --samples 0
 	-signoff sim $(CONFIG) biasloop --corner $(CORNER) --samples 0
 	$(PYTHON) -m elver.summary $(CORNER)
 
-test: deps
+# both configurations: the whole DAC (with the drawn ladder) and the ladder alone
+test: deps layout
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
+	signoff run signoff/ladder.toml
 	@echo "--- signoff/pending (open items, each with its reason) ---"
 	@cat signoff/pending
 
@@ -53,6 +56,14 @@ crossings: deps
 	mkdir -p build
 	-signoff sim benches/crossings.toml $(SHORTEST) --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 --out build/crossings 2>&1 | tee build/crossings.log
 	$(PYTHON) -m elver.crossings build/crossings.log
+
+# the ladder's layout (GDS under build/, never committed) and its picture
+layout: deps
+	$(PYTHON) layout/ladder.py --gds build/gds/elver_ladder.gds --png doc/plots/ladder_layout.png
+
+# the ladder's extracted netlist with wire resistance, build/extracted/elver_ladder.spice
+extract: layout
+	signoff extract signoff/ladder.toml elver_ladder
 
 model datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1

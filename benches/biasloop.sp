@@ -1,11 +1,16 @@
-elver biasloop: phase margin of the bias blocks' feedback loops (V-to-I loop, vg loop), code 128
-* Tian's double injection through the probes in elver_vi (a 0 V source from x to y and a
-* 0 A source into y, at a point all of the loop's signal passes): run 1 puts 1 V AC in the
-* voltage source and reads V(y); run 2 puts 1 A AC in the current source and reads the
+elver biasloop: loop gains of the bias blocks' feedback loops, code 128
+* Tian's double injection through the probes in elver_vi and elver_bias (a 0 V source from x
+* to y and a 0 A source into y, at a point all of the loop's signal passes): run 1 puts 1 V AC
+* in the voltage source and reads V(y); run 2 puts 1 A AC in the current source and reads the
 * current through the voltage source. The operating point is not moved. The post script
-* (elver.post biasloop) gives T = (Tv Ti - 1)/(Tv + Ti + 2), the crossover and the margin,
-* and prints pm_deg (worst loop), pm_vi_deg, pm_vg_deg. Loops of elver_bias (its self-biased
-* core) are not broken here.
+* (elver.post biasloop) gives T = (Tv Ti - 1)/(Tv + Ti + 2), the crossover and the margin of
+* each negative loop: the V-to-I loop (vi), the vg loop (vg), elver_vi's drain loop that holds
+* the mirror's x1 at root (dr), elver_vi's VGS/R loop that sets the root target (ct) and
+* elver_bias's VGS/R loop (bc); pm_deg is the worst of them.
+* elver_bias's beta multiplier (bp) is a positive loop: it prints beta_loop_gain, its return
+* ratio at 1 Hz, and beta_loop_gain_max, the largest |T| over the sweep; both below one.
+* The deck prints the mirror's operating point (R15): root, x1 (the diode side's drain), the
+* root target vct, root - x1 and the output device's VDS - VDSAT (m2_margin_v), and vg.
 .include $ROOT/ip/elver_dac.spice
 Vdd   vdd 0 {vdd}
 Vref  vref 0 {vline}
@@ -35,5 +40,51 @@ alter @v.xdac.xvi.vlp_vg[acmag] = 0
 alter @i.xdac.xvi.ilp_vg[acmag] = 1
 ac dec 40 1 1g
 wrdata biasloop_vg_i.dat i(v.xdac.xvi.vlp_vg)
+alter @i.xdac.xvi.ilp_vg[acmag] = 0
+* drain loop of elver_vi: amplifier output vbo (x) to M3's gate vbc (y)
+alter @v.xdac.xvi.vlp_dr[acmag] = 1
+ac dec 40 1 1g
+wrdata biasloop_dr_v.dat v(xdac.xvi.vbc)
+alter @v.xdac.xvi.vlp_dr[acmag] = 0
+alter @i.xdac.xvi.ilp_dr[acmag] = 1
+ac dec 40 1 1g
+wrdata biasloop_dr_i.dat i(v.xdac.xvi.vlp_dr)
+alter @i.xdac.xvi.ilp_dr[acmag] = 0
+* root-target loop of elver_vi: XNCT's drain ctb (x) to the follower's gate ctg (y)
+alter @v.xdac.xvi.vlp_ct[acmag] = 1
+ac dec 40 1 1g
+wrdata biasloop_ct_v.dat v(xdac.xvi.ctg)
+alter @v.xdac.xvi.vlp_ct[acmag] = 0
+alter @i.xdac.xvi.ilp_ct[acmag] = 1
+ac dec 40 1 1g
+wrdata biasloop_ct_i.dat i(v.xdac.xvi.vlp_ct)
+alter @i.xdac.xvi.ilp_ct[acmag] = 0
+* VGS/R loop of elver_bias: XN3's drain b (x) to XN4's gate bg (y)
+alter @v.xdac.xbias.vlp_bc[acmag] = 1
+ac dec 40 1 1g
+wrdata biasloop_bc_v.dat v(xdac.xbias.bg)
+alter @v.xdac.xbias.vlp_bc[acmag] = 0
+alter @i.xdac.xbias.ilp_bc[acmag] = 1
+ac dec 40 1 1g
+wrdata biasloop_bc_i.dat i(v.xdac.xbias.vlp_bc)
+alter @i.xdac.xbias.ilp_bc[acmag] = 0
+* beta multiplier of elver_bias: the diode n1 (x) to XN2's gate n1g (y)
+alter @v.xdac.xbias.vlp_bp[acmag] = 1
+ac dec 40 1 1g
+wrdata biasloop_bp_v.dat v(xdac.xbias.n1g)
+alter @v.xdac.xbias.vlp_bp[acmag] = 0
+alter @i.xdac.xbias.ilp_bp[acmag] = 1
+ac dec 40 1 1g
+wrdata biasloop_bp_i.dat i(v.xdac.xbias.vlp_bp)
+alter @i.xdac.xbias.ilp_bp[acmag] = 0
+* mirror's operating point
+op
+let root_v = v(xdac.root)
+let x1_v = v(xdac.xvi.x1)
+let vct_v = v(xdac.xvi.vct)
+let root_x1_mv = 1e3 * (v(xdac.root) - v(xdac.xvi.x1))
+let m2_margin_v = @m.xdac.xvi.xn2.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xvi.xn2.msky130_fd_pr__nfet_01v8[vdsat]
+let vg_v = v(xdac.vg)
+print root_v x1_v vct_v root_x1_mv m2_margin_v vg_v
 .endc
 .end

@@ -1,14 +1,21 @@
-elver bufloop: the buffer's loop as it stands in the DAC, codes 0, 128 and 255
-* AC at the buffer's + input (vref). With the feedback network and the ladder in place and
-* nothing moved, vsum = T / (1 + T) x vref for the loop gain T of a differential amplifier,
-* so T = v(vsum) / (v(vref) - v(vsum)) (the post script elver.post bufloop computes it, the
-* crossover and the phase margin, and checks the log). Load 100 kOhm || {cload}.
-* Prints (post): pm_deg (worst of the three codes), pm_c0_deg pm_c128_deg pm_c255_deg,
-* fc_khz (crossover at the worst code), gain_db (lowest loop gain at 10 Hz).
+elver bufloop: the buffer's loop as it stands in the DAC, codes 0, 85, 128 and 255
+* Tian's double injection at the buffer's feedback input through the probe in elver_dac: a
+* 0 V source from vsum (x, the feedback network and the ladder) to the buffer's inn pin (y)
+* and a 0 A source into y. The
+* loop takes in both of the buffer's paths, the fast amplifier and its slow offset-nulling
+* loop, and the operating point is not moved. Run 1 puts 1 V AC in the voltage source and
+* reads V(y); run 2 puts 1 A AC in the current source and reads the current through the
+* voltage source. The post script (elver.post bufloop) gives T = (Tv Ti - 1)/(Tv + Ti + 2),
+* the crossover and the phase margin, and checks the log. Load 100 kOhm || {cload}.
+* The sweep starts at 10 mHz, below the nulling loop's integrator, where T is real.
+* Prints (post): pm_deg (worst of the four codes), pm_c0_deg pm_c85_deg pm_c128_deg pm_c255_deg,
+* fc_khz (crossover at the worst code), gain_db (lowest loop gain at 10 mHz).
 .param cload = 50p
 .include $ROOT/ip/elver_dac.spice
+
+
 Vdd   vdd 0 {vdd}
-Vref  vref 0 DC {vline} AC 1
+Vref  vref 0 {vline}
 Vline vline 0 {vline}
 Vset  vset 0 {vset}
 Vcode code 0 0
@@ -16,19 +23,47 @@ Vcode code 0 0
 Xdac vdd 0 vref vline vset b7 b6 b5 b4 b3 b2 b1 b0 out elver_dac
 Rload out 0 100k
 Cload out 0 {cload}
-.save v(vref) v(xdac.vsum)
+.save v(xdac.inn) i(v.xdac.vlp_buf)
 .control
 set num_threads=1
 * code 0
-ac dec 40 10 1g
-wrdata bufloop_c0.dat v(vref) v(xdac.vsum)
+alter vcode dc = 0
+alter @v.xdac.vlp_buf[acmag] = 1
+ac dec 20 10m 1g
+wrdata bufloop_c0_v.dat v(xdac.inn)
+alter @v.xdac.vlp_buf[acmag] = 0
+alter @i.xdac.ilp_buf[acmag] = 1
+ac dec 20 10m 1g
+wrdata bufloop_c0_i.dat i(v.xdac.vlp_buf)
+alter @i.xdac.ilp_buf[acmag] = 0
+* code 85, where the ladder's conductance on vsum is highest
+alter vcode dc = 85
+alter @v.xdac.vlp_buf[acmag] = 1
+ac dec 20 10m 1g
+wrdata bufloop_c85_v.dat v(xdac.inn)
+alter @v.xdac.vlp_buf[acmag] = 0
+alter @i.xdac.ilp_buf[acmag] = 1
+ac dec 20 10m 1g
+wrdata bufloop_c85_i.dat i(v.xdac.vlp_buf)
+alter @i.xdac.ilp_buf[acmag] = 0
 * code 128
 alter vcode dc = 128
-ac dec 40 10 1g
-wrdata bufloop_c128.dat v(vref) v(xdac.vsum)
-* code 255
+alter @v.xdac.vlp_buf[acmag] = 1
+ac dec 20 10m 1g
+wrdata bufloop_c128_v.dat v(xdac.inn)
+alter @v.xdac.vlp_buf[acmag] = 0
+alter @i.xdac.ilp_buf[acmag] = 1
+ac dec 20 10m 1g
+wrdata bufloop_c128_i.dat i(v.xdac.vlp_buf)
+alter @i.xdac.ilp_buf[acmag] = 0
+* code 255, where the ladder puts most capacitance on vsum
 alter vcode dc = 255
-ac dec 40 10 1g
-wrdata bufloop_c255.dat v(vref) v(xdac.vsum)
+alter @v.xdac.vlp_buf[acmag] = 1
+ac dec 20 10m 1g
+wrdata bufloop_c255_v.dat v(xdac.inn)
+alter @v.xdac.vlp_buf[acmag] = 0
+alter @i.xdac.ilp_buf[acmag] = 1
+ac dec 20 10m 1g
+wrdata bufloop_c255_i.dat i(v.xdac.vlp_buf)
 .endc
 .end

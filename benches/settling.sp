@@ -1,23 +1,31 @@
-elver settling: full-scale steps 0 -> 255 -> 0 and 127 -> 128 into 100 kOhm || 50 pF
-* Starts from zero: vdd ramps from 0 in 10 us (uic), code 0 until 100 us; then
-*   100 us  0 -> 255 (rise)   140 us  255 -> 0 (fall)   180 us  0 -> 127   220 us  127 -> 128 (mid)
-* bit edges of 1 ns. The post script (elver.post settling) finds the b7 edges and prints
-* rise_us fall_us mid_us (to +-0.5 LSB of the value at the end of each hold), the slewing
-* part of each apart (*_slew_us: until within 10% of the step), and the lowest root and vg
-* during each step (R1, R4).
+elver settling: full-scale steps 0 -> 255 -> 0, 127 -> 128 and 255 -> 85 into 100 kOhm || 50 pF
+* Run 1 starts from zero: vdd ramps from 0 in 10 us (uic), code 0 until 300 us, so that the
+* buffer's offset-nulling loop has come up (startup covers the power-up); then
+*   300 us  0 -> 255 (rise)   340 us  255 -> 0 (fall)   380 us  0 -> 127   420 us  127 -> 128 (mid)
+*   460 us  128 -> 255        500 us  255 -> 85 (c85, where the ladder loads vsum most)
+* bit edges of 1 ns. Run 2 starts from the operating point at code 0, which is the end of an
+* endless hold there, and steps 0 -> 255 at 10 us (hold). Its final value is the
+* operating point at code 255 (run 3), so that a slow tail of the buffer's offset-nulling
+* loop counts against it. The post script (elver.post settling) finds the b7 edges and prints
+* rise_us fall_us mid_us c85_us hold_us (to +-0.5 LSB of the final value), the slewing part
+* of each apart (*_slew_us: until within 10% of the step), and the lowest root and vg during
+* each step of run 1 (R1, R4).
+.param hold = 0
+.param ts = 300u
+.csparam vddc = {vdd}
 .include $ROOT/ip/elver_dac.spice
-Vdd   vdd 0 PWL(0 0 10u {vdd})
+Vdd   vdd 0 PWL(0 {hold * vdd} 10u {vdd})
 Vref  vref 0 {vline}
 Vline vline 0 {vline}
 Vset  vset 0 {vset}
-Vq7 q7 0 PWL(0 0 100u 0 100.001u {vdd} 140u {vdd} 140.001u 0 220u 0 220.001u {vdd})
-Vq6 q6 0 PWL(0 0 100u 0 100.001u {vdd} 140u {vdd} 140.001u 0 180u 0 180.001u {vdd} 220u {vdd} 220.001u 0)
-Vq5 q5 0 PWL(0 0 100u 0 100.001u {vdd} 140u {vdd} 140.001u 0 180u 0 180.001u {vdd} 220u {vdd} 220.001u 0)
-Vq4 q4 0 PWL(0 0 100u 0 100.001u {vdd} 140u {vdd} 140.001u 0 180u 0 180.001u {vdd} 220u {vdd} 220.001u 0)
-Vq3 q3 0 PWL(0 0 100u 0 100.001u {vdd} 140u {vdd} 140.001u 0 180u 0 180.001u {vdd} 220u {vdd} 220.001u 0)
-Vq2 q2 0 PWL(0 0 100u 0 100.001u {vdd} 140u {vdd} 140.001u 0 180u 0 180.001u {vdd} 220u {vdd} 220.001u 0)
-Vq1 q1 0 PWL(0 0 100u 0 100.001u {vdd} 140u {vdd} 140.001u 0 180u 0 180.001u {vdd} 220u {vdd} 220.001u 0)
-Vq0 q0 0 PWL(0 0 100u 0 100.001u {vdd} 140u {vdd} 140.001u 0 180u 0 180.001u {vdd} 220u {vdd} 220.001u 0)
+Vq7 q7 0 DC 0 PWL(0 0 {ts} 0 {ts + 1n} {vdd} {ts + 40u} {vdd} {ts + 40u + 1n} 0 {ts + 120u} 0 {ts + 120u + 1n} {vdd} {ts + 200u} {vdd} {ts + 200u + 1n} 0)
+Vq6 q6 0 DC 0 PWL(0 0 {ts} 0 {ts + 1n} {vdd} {ts + 40u} {vdd} {ts + 40u + 1n} 0 {ts + 80u} 0 {ts + 80u + 1n} {vdd} {ts + 120u} {vdd} {ts + 120u + 1n} 0 {ts + 160u} 0 {ts + 160u + 1n} {vdd})
+Vq5 q5 0 DC 0 PWL(0 0 {ts} 0 {ts + 1n} {vdd} {ts + 40u} {vdd} {ts + 40u + 1n} 0 {ts + 80u} 0 {ts + 80u + 1n} {vdd} {ts + 120u} {vdd} {ts + 120u + 1n} 0 {ts + 160u} 0 {ts + 160u + 1n} {vdd} {ts + 200u} {vdd} {ts + 200u + 1n} 0)
+Vq4 q4 0 DC 0 PWL(0 0 {ts} 0 {ts + 1n} {vdd} {ts + 40u} {vdd} {ts + 40u + 1n} 0 {ts + 80u} 0 {ts + 80u + 1n} {vdd} {ts + 120u} {vdd} {ts + 120u + 1n} 0 {ts + 160u} 0 {ts + 160u + 1n} {vdd})
+Vq3 q3 0 DC 0 PWL(0 0 {ts} 0 {ts + 1n} {vdd} {ts + 40u} {vdd} {ts + 40u + 1n} 0 {ts + 80u} 0 {ts + 80u + 1n} {vdd} {ts + 120u} {vdd} {ts + 120u + 1n} 0 {ts + 160u} 0 {ts + 160u + 1n} {vdd} {ts + 200u} {vdd} {ts + 200u + 1n} 0)
+Vq2 q2 0 DC 0 PWL(0 0 {ts} 0 {ts + 1n} {vdd} {ts + 40u} {vdd} {ts + 40u + 1n} 0 {ts + 80u} 0 {ts + 80u + 1n} {vdd} {ts + 120u} {vdd} {ts + 120u + 1n} 0 {ts + 160u} 0 {ts + 160u + 1n} {vdd})
+Vq1 q1 0 DC 0 PWL(0 0 {ts} 0 {ts + 1n} {vdd} {ts + 40u} {vdd} {ts + 40u + 1n} 0 {ts + 80u} 0 {ts + 80u + 1n} {vdd} {ts + 120u} {vdd} {ts + 120u + 1n} 0 {ts + 160u} 0 {ts + 160u + 1n} {vdd} {ts + 200u} {vdd} {ts + 200u + 1n} 0)
+Vq0 q0 0 DC 0 PWL(0 0 {ts} 0 {ts + 1n} {vdd} {ts + 40u} {vdd} {ts + 40u + 1n} 0 {ts + 80u} 0 {ts + 80u + 1n} {vdd} {ts + 120u} {vdd} {ts + 120u + 1n} 0 {ts + 160u} 0 {ts + 160u + 1n} {vdd})
 .include $ROOT/benches/pins.inc
 Xdac vdd 0 vref vline vset b7 b6 b5 b4 b3 b2 b1 b0 out elver_dac
 Rload out 0 100k
@@ -25,7 +33,28 @@ Cload out 0 50p
 .save v(out) v(xdac.root) v(xdac.vg) v(b7) v(b0)
 .control
 set num_threads=1
-tran 10n 260u 0 20n uic
+
+* RUN 1: FROM ZERO
+tran 10n 540u 0 20n uic
 wrdata settling.dat v(out) v(xdac.root) v(xdac.vg) v(b7) v(b0)
+
+* RUN 2: FULL-SCALE STEP AFTER AN ENDLESS HOLD AT CODE 0
+alterparam hold = 1
+alterparam ts = 10u
+reset
+tran 10n 50u 0 20n
+wrdata settling_hold.dat v(out) v(b7)
+
+* RUN 3: FINAL VALUE AT CODE 255
+alter vq7 dc = vddc
+alter vq6 dc = vddc
+alter vq5 dc = vddc
+alter vq4 dc = vddc
+alter vq3 dc = vddc
+alter vq2 dc = vddc
+alter vq1 dc = vddc
+alter vq0 dc = vddc
+op
+wrdata settling_final.dat v(out)
 .endc
 .end

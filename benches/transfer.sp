@@ -4,11 +4,13 @@ elver transfer: 256-code staircase into 100 kOhm || 50 pF (INL, DNL, output at c
 * whose operating point was found by a transient.
 * Prints (post): inl_lsb dnl_lsb vout_zero_v vout_full_v root_min_v vg_v line_offset_mv
 * (vsum - vdump at code 128, R7 and the review's offset case) line_diff_max_mv, and the
-* saturation margins |VDS| - |VDSAT| of the output devices at codes 0 and 255 (po_margin_c0_v ...).
+* saturation margins |VDS| - |VDSAT| of the output devices at codes 0 and 255 (po_margin_c0_v ...),
+* the pinch-off margin over the lines (pinchoff_margin_v) and the mirror's output device's
+* VDS - VDSAT (mirror_margin_v, R15).
 * Tolerances: reltol 1e-5 from the configuration (signoff/elver.toml), abstol and vntol at
 * their defaults.
 * voff moves the buffer's input (vref) from the dump line: 0 here; the lineoffset bench runs this
-* same deck with voff = -3 mV and +3 mV (R7 and the review's offset case).
+* same deck with voff = -1 mV and +1 mV (R12 and review case C1).
 .param voff = 0
 .include $ROOT/ip/elver_dac.spice
 Vdd   vdd 0 {vdd}
@@ -38,15 +40,15 @@ Vrd rd 0 1.0
 XMR rd vgr vline 0 sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * the buffer's output devices (R5): VDS and VDSAT of XPO and XNO, for their saturation margins
 .save v(out) v(xdac.root) v(xdac.vsum) v(vline) v(xdac.vg)
-.save @m.xdac.xbuf.xpo.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdac.xbuf.xpo.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdac.xbuf.xno.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdac.xbuf.xno.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xmr.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdac.xbuf.xpo.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdac.xbuf.xpo.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdac.xbuf.xno.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdac.xbuf.xno.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xmr.msky130_fd_pr__nfet_01v8[vdsat] @m.xdac.xvi.xn2.msky130_fd_pr__nfet_01v8[vds] @m.xdac.xvi.xn2.msky130_fd_pr__nfet_01v8[vdsat]
 .control
 set num_threads=1
 * operating point at code 0, then the code staircase; tmax 1 us keeps each code's
 * interval resolved; linearize reads every node at t = 0, T, 2T, ... 255 T
 tran 10u 2550u 0 1u
-linearize v(out) v(xdac.root) v(xdac.vsum) v(vline) v(xdac.vg) @m.xdac.xbuf.xpo.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdac.xbuf.xpo.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdac.xbuf.xno.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdac.xbuf.xno.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xmr.msky130_fd_pr__nfet_01v8[vdsat]
+linearize v(out) v(xdac.root) v(xdac.vsum) v(vline) v(xdac.vg) @m.xdac.xbuf.xpo.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdac.xbuf.xpo.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdac.xbuf.xno.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdac.xbuf.xno.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xmr.msky130_fd_pr__nfet_01v8[vdsat] @m.xdac.xvi.xn2.msky130_fd_pr__nfet_01v8[vds] @m.xdac.xvi.xn2.msky130_fd_pr__nfet_01v8[vdsat]
 let codes = time / 10u
 setscale codes
-wrdata transfer.dat v(out) v(xdac.root) v(xdac.vsum) v(vline) v(xdac.vg) @m.xdac.xbuf.xpo.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdac.xbuf.xpo.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdac.xbuf.xno.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdac.xbuf.xno.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xmr.msky130_fd_pr__nfet_01v8[vdsat]
+wrdata transfer.dat v(out) v(xdac.root) v(xdac.vsum) v(vline) v(xdac.vg) @m.xdac.xbuf.xpo.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdac.xbuf.xpo.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdac.xbuf.xno.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdac.xbuf.xno.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xmr.msky130_fd_pr__nfet_01v8[vdsat] @m.xdac.xvi.xn2.msky130_fd_pr__nfet_01v8[vds] @m.xdac.xvi.xn2.msky130_fd_pr__nfet_01v8[vdsat]
 .endc
 .end

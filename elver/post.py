@@ -21,8 +21,8 @@ from elver.measure import (LSB_V, MeasureError, check_log, inl_dnl, phase_margin
 # Columns that benches/transfer.sp writes with wrdata (transfer and lineoffset benches), in order.
 # The last four: VDS and VDSAT of the buffer's output devices XPO (pfet) and XNO (nfet), R5.
 TRANSFER_COLS = ("out", "root", "vsum", "vline", "vg", "po_vds", "po_vdsat", "no_vds", "no_vdsat",
-                 "margin")
-# Columns that benches/settling.sp writes: output, root, vg and the bits b7 and b0.
+                 "margin", "m2_vds", "m2_vdsat")
+# Columns that benches/settling.sp writes in run 1: output, root, vg and the bits b7 and b0.
 SETTLING_COLS = ("out", "root", "vg", "b7", "b0")
 
 
@@ -51,7 +51,7 @@ def transfer(d):
     codes = [round(x[i]) for i in keep]
     if codes != list(range(256)):
         raise MeasureError("the sweep does not hold codes 0..255 once each, in order")
-    out, root, vsum, vline, vg, po_vds, po_vdsat, no_vds, no_vdsat, margin = (
+    out, root, vsum, vline, vg, po_vds, po_vdsat, no_vds, no_vdsat, margin, m2_vds, m2_vdsat = (
         [col[i] for i in keep] for col in cols)
     inl, dnl, _, _ = inl_dnl(out)
     diff_mv = [1e3 * (a - b) for a, b in zip(vsum, vline)]
@@ -65,6 +65,8 @@ def transfer(d):
         ("root_v", root[128]),
         # pinch-off over the lines, from the bench's replica unit (R14)
         ("pinchoff_margin_v", min(margin)),
+        # the V-to-I mirror's output device, whose drain is root (R15)
+        ("mirror_margin_v", min(d - s for d, s in zip(m2_vds, m2_vdsat))),
         ("line_offset_mv", diff_mv[128]),
         ("line_diff_max_mv", max(abs(x) for x in diff_mv)),
         # saturation margin |VDS| - |VDSAT| of each output device at codes 0 and 255 (R5)
@@ -85,57 +87,93 @@ def _edges(t, bit, level):
     return out
 
 
+def _step(t, out, te, t_end, name):
+    """Settling and slewing times of the step whose b7 edge is at te, read until t_end."""
+    idx = [i for i in range(len(t)) if te <= t[i] < t_end]
+    if len(idx) < 3 or idx[0] == 0:
+        raise MeasureError(f"too few points around the {name} edge")
+    tw = [t[idx[0] - 1]] + [t[i] for i in idx]
+    vw = [out[idx[0] - 1]] + [out[i] for i in idx]
+    return idx, tw, vw
+
+
+# Steps of run 1 of benches/settling.sp, in order of their b7 edges: the name, whether b7
+# rises, and how b0 moves at the same edge (True rises, False falls, None stays).
+SETTLING_STEPS = (("rise", True, True), ("fall", False, False), ("mid", True, False),
+                  ("c85", False, None))
+
+
 def settling(d):
-    """Figures of the settling bench: the deck steps 0->255, 255->0, 127->128 (b7 edges),
-    with a 0->127 step between the last two (b0 moves, b7 does not); each code is held
-    until the next code edge, and the final value of a step is the output just before the
-    next edge of any bit (b0 moves at every one of them) or the end of the run."""
+    """Figures of the settling bench. Run 1 steps 0->255, 255->0, 127->128 and 255->85
+    (b7 edges), with 0->127 and 128->255 between them (b0 moves, b7 does not); each code is
+    held until the next code edge, and the final value of a step is the output just before
+    the next edge of b0 or the end of the run. Run 2 steps 0->255 from the operating point
+    at code 0 (an endless hold); its final value is the operating point at code 255 (run 3)."""
     t, cols = read_columns(os.path.join(d, "settling.dat"), len(SETTLING_COLS))
     out, root, vg, b7, b0 = cols
     level = (max(b7) + min(b7)) / 2
     edges = _edges(t, b7, level)
     b0_edges = _edges(t, b0, level)
-    if len(edges) != 3:
-        raise MeasureError(f"expected 3 edges of b7 (0->255, 255->0, 127->128), found {len(edges)}")
-    names = ("rise", "fall", "mid")
-    expect_rise = (True, False, True)
+    if len(edges) != len(SETTLING_STEPS):
+        raise MeasureError(f"expected {len(SETTLING_STEPS)} edges of b7 (0->255, 255->0, "
+                           f"127->128, 255->85), found {len(edges)}")
     figs = []
     roots, vgs = [], []
-    for k, ((te, rising), name) in enumerate(zip(edges, names)):
-        if rising != expect_rise[k]:
-            raise MeasureError(f"edge {k} of b7 goes the wrong way for the {name} step")
-        # b0 moves with b7 for 0<->255 and against it for 127->128
+    for (te, rising), (name, b7_rises, b0_moves) in zip(edges, SETTLING_STEPS):
+        if rising != b7_rises:
+            raise MeasureError(f"the b7 edge of the {name} step goes the wrong way")
         near = [r for tb, r in b0_edges if abs(tb - te) < 5e-9]
-        if near != [rising if name != "mid" else not rising]:
+        if near != ([] if b0_moves is None else [b0_moves]):
             raise MeasureError(f"b0 does not match a {name} step at {te:.3e} s")
         later = [tb for tb, _ in b0_edges if tb > te + 5e-9]
         t_end = later[0] if later else t[-1] + 1
-        idx = [i for i in range(len(t)) if te <= t[i] < t_end]
-        if len(idx) < 3:
-            raise MeasureError(f"too few points after the {name} edge")
-        tw = [t[i] for i in idx]
-        vw = [out[i] for i in idx]
-        ts = settling_time([t[idx[0] - 1]] + tw, [out[idx[0] - 1]] + vw, te)
-        step = vw[-1] - out[idx[0] - 1]
+        idx, tw, vw = _step(t, out, te, t_end, name)
+        ts = settling_time(tw, vw, te)
         # slewing: until the output is within 10% of the step of its final value
-        ts_slew = settling_time([t[idx[0] - 1]] + tw, [out[idx[0] - 1]] + vw, te,
-                                tol=max(abs(step) * 0.1, LSB_V / 2))
+        step = vw[-1] - vw[0]
+        ts_slew = settling_time(tw, vw, te, tol=max(abs(step) * 0.1, LSB_V / 2))
         figs += [(f"{name}_us", ts * 1e6), (f"{name}_slew_us", ts_slew * 1e6),
                  (f"{name}_root_min_v", min(root[i] for i in idx)),
                  (f"{name}_vg_min_v", min(vg[i] for i in idx))]
         roots.append(min(root[i] for i in idx))
         vgs.append(min(vg[i] for i in idx))
     figs += [("root_min_v", min(roots)), ("vg_min_v", min(vgs))]
-    return figs
+    return figs + _settling_hold(d)
+
+
+def _settling_hold(d):
+    """The full-scale rise of run 2, settled to the operating point at code 255 (run 3)."""
+    t, (out, b7) = read_columns(os.path.join(d, "settling_hold.dat"), 2)
+    _, (final,) = read_columns(os.path.join(d, "settling_final.dat"), 1)
+    if len(final) != 1:
+        raise MeasureError(f"settling_final.dat holds {len(final)} values, not the one operating point")
+    edges = _edges(t, b7, (max(b7) + min(b7)) / 2)
+    if [r for _, r in edges] != [True]:
+        raise MeasureError(f"run 2 must hold one rising edge of b7, found {len(edges)} edges")
+    te = edges[0][0]
+    _, tw, vw = _step(t, out, te, t[-1] + 1, "hold")
+    if not 0.48 <= vw[0] <= 0.52:
+        raise MeasureError(f"run 2 starts at {vw[0]:.4g} V, not at code 0: its operating point is not the DAC's")
+    ts = settling_time(tw, vw, te, final=final[0])
+    return [("hold_us", ts * 1e6), ("hold_tail_mv", 1e3 * (vw[-1] - final[0]))]
+
+
+# codes at which benches/bufloop.sp breaks the buffer's loop (85: the ladder loads vsum most)
+BUFLOOP_CODES = (0, 85, 128, 255)
 
 
 def bufloop(d):
-    """Phase margin of the buffer's loop at codes 0, 128, 255 (benches/bufloop.sp)."""
+    """Phase margin of the buffer's loop at each of BUFLOOP_CODES by Tian's double injection
+    at the buffer's feedback input (benches/bufloop.sp): for code C the deck writes
+    bufloop_cC_v.dat (1 V injected: V(y)) and bufloop_cC_i.dat (1 A injected: the current
+    through the probe source)."""
     figs, worst = [], None
-    for code in (0, 128, 255):
-        f, (vref, vsum) = read_complex(os.path.join(d, f"bufloop_c{code}.dat"), 2)
-        t = [s / (r - s) for r, s in zip(vref, vsum)]
-        pm, fc, gain = phase_margin(f, t)
+    for code in BUFLOOP_CODES:
+        f, (vy,) = read_complex(os.path.join(d, f"bufloop_c{code}_v.dat"), 1)
+        f2, (iv,) = read_complex(os.path.join(d, f"bufloop_c{code}_i.dat"), 1)
+        if f != f2:
+            raise MeasureError(f"code {code}: the two injections differ in frequency")
+        pm, fc, gain = phase_margin(f, tian_loop_gain(vy, iv))
         figs += [(f"pm_c{code}_deg", pm), (f"fc_c{code}_khz", fc / 1e3), (f"gain_c{code}_db", gain)]
         if worst is None or pm < worst[0]:
             worst = (pm, fc, gain)
@@ -143,23 +181,41 @@ def bufloop(d):
     return figs + [("pm_deg", worst[0]), ("fc_khz", worst[1] / 1e3), ("gain_db", min(gains))]
 
 
-# the loops of the bias blocks that benches/biasloop.sp breaks (Tian's probes in elver_vi)
-BIAS_LOOPS = ("vi", "vg")
+# the negative loops of the bias blocks that benches/biasloop.sp breaks (Tian's probes): the
+# V-to-I loop, the vg loop, elver_vi's drain loop (x1 held at root), elver_vi's root-target
+# VGS/R loop, elver_bias's VGS/R loop
+BIAS_LOOPS = ("vi", "vg", "dr", "ct", "bc")
+# elver_bias's beta multiplier: a positive loop, held to a return ratio below one
+BETA_LOOP = "bp"
+
+
+def _bias_loop_gain(d, loop):
+    f, (vy,) = read_complex(os.path.join(d, f"biasloop_{loop}_v.dat"), 1)
+    f2, (iv,) = read_complex(os.path.join(d, f"biasloop_{loop}_i.dat"), 1)
+    if f != f2:
+        raise MeasureError(f"loop {loop}: the two injections differ in frequency")
+    return f, tian_loop_gain(vy, iv)
 
 
 def biasloop(d):
-    """Phase margin of every bias loop by Tian's double injection (benches/biasloop.sp):
-    for loop L the deck writes biasloop_L_v.dat (1 V injected: V(y)) and biasloop_L_i.dat
-    (1 A injected: the current through the probe source)."""
+    """Phase margin of every negative bias loop by Tian's double injection
+    (benches/biasloop.sp): for loop L the deck writes biasloop_L_v.dat (1 V injected: V(y))
+    and biasloop_L_i.dat (1 A injected: the current through the probe source). For the beta
+    multiplier, beta_loop_gain is its positive return ratio -T at the lowest frequency (the
+    self-biased point holds only below one) and beta_loop_gain_max the largest |T| of the sweep."""
     figs = []
     for loop in BIAS_LOOPS:
-        f, (vy,) = read_complex(os.path.join(d, f"biasloop_{loop}_v.dat"), 1)
-        f2, (iv,) = read_complex(os.path.join(d, f"biasloop_{loop}_i.dat"), 1)
-        if f != f2:
-            raise MeasureError(f"loop {loop}: the two injections differ in frequency")
-        pm, fc, gain = phase_margin(f, tian_loop_gain(vy, iv))
+        f, t = _bias_loop_gain(d, loop)
+        try:
+            pm, fc, gain = phase_margin(f, t)
+        except MeasureError as e:
+            raise MeasureError(f"loop {loop}: {e}") from None
         figs += [(f"pm_{loop}_deg", pm), (f"fc_{loop}_khz", fc / 1e3), (f"gain_{loop}_db", gain)]
-    return figs + [("pm_deg", min(v for n, v in figs if n.startswith("pm_")))]
+    f, t = _bias_loop_gain(d, BETA_LOOP)
+    if abs(t[0].imag) > 0.01 * abs(t[0]) or t[0].real >= 0:
+        raise MeasureError(f"beta multiplier: the loop gain at {f[0]:.3g} Hz is {t[0]:.3g}: not a positive loop")
+    beta = [("beta_loop_gain", -t[0].real), ("beta_loop_gain_max", max(abs(x) for x in t))]
+    return figs + beta + [("pm_deg", min(v for n, v in figs if n.startswith("pm_")))]
 
 
 def psrr(d):
@@ -185,8 +241,9 @@ STARTUP_WINDOWS = {0: (0.48, 0.52), 128: (0.975, 1.025), 255: (1.466, 1.526)}
 
 def startup(d):
     """Time to a valid output after each vdd ramp (benches/startup.sp): until the output
-    stays within 0.5 LSB of its value at the end of the run. A run whose output ends outside
-    its code's window never started: its time is the whole run after the ramp."""
+    stays within 0.5 LSB of its value at the end of the run, 3 ms after the ramp, where the
+    buffer's slow offset-nulling loop has come in. A run whose output ends outside its code's
+    window never started: its time is the whole run after the ramp."""
     figs, worst = [], 0.0
     for ramp, tr in STARTUP_RUNS:
         for code in (0, 128, 255):

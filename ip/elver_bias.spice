@@ -1,27 +1,3 @@
-* elver_bias: the buffer's own bias (also the V-to-I's OTA tail), supply-independent, with start-up.
-* Ports: vdd vss ib ib_vi (order as instantiated in elver_dac).
-*   ib     sinks 2 uA (elver_buf takes it in a diode-connected pfet_01v8_lvt from vdd)
-*   ib_vi  sinks 1 uA (elver_vi: diode-connected pfet_01v8_lvt W=7 L=8 from vdd)
-*
-* Two self-biased loops, each 1 uA a branch, whose currents are summed:
-*   IP = n UT ln(4) / R1   beta multiplier in weak inversion: rises with T (x1.4 from -40 to 125 C)
-*   IC = VGS(XN3) / R2     VT-referenced loop: falls with T (VGS about -1.2 mV/K at 1 uA)
-* IP + IC is nearly flat over temperature; both scale as 1/R_sheet (res_high_po), so the process
-* corners move ib by the sheet resistance alone (signoff's corners: ss with res high, ff low).
-* Figures (deck build/dev/B/bias_c.sp, corner headers as signoff's in build/dev/B/hdr; ib and
-* ib_vi held at vdd - 0.6 V), ib / ib_vi / own vdd current:
-*   tt_1v8_27  1.99 / 0.99 / 5.9 uA    ss_1v7_m40 1.76 / 0.87 / 5.2 uA   ss_1v7_125 1.79 / 0.89 / 5.3 uA
-*   ff_1v9_m40 2.28 / 1.14 / 6.7 uA    ff_1v9_125 2.34 / 1.17 / 6.9 uA   (ib -12 % / +17 % of tt)
-* With nominal sheet resistance at every corner the spread is 1.93 to 2.06 uA (temperature and
-* device corners alone). Own vdd current 5.2 to 6.9 uA with start-up; with the 3 uA that ib and
-* ib_vi draw through the loads' diodes, 7.8 to 10.4 uA (budget 11; deck bias_su3.sp, end of run).
-* Start-up (bias_su3.sp, all nodes at 0, vdd ramps of 10 us and 1 ms, five corners): both loops
-* leave the zero state during the ramp (n1 and a pass 0.3 V at 6.9 to 9.0 us on the 10 us ramp,
-* 0.18 to 0.67 ms on the 1 ms ramp). With the XMSU* devices removed (bias_su2f.sp) the loops stay
-* off at ss_1v7_m40 and ff_1v9_m40 on both ramps and at tt_1v8_27 on the 10 us ramp; at 125 C,
-* and at tt on the 1 ms ramp, junction leakage starts them slowly.
-* The whole DAC (signoff sim startup): valid after 35.4 us (tt_1v8_27), 40.5 us (ss_1v7_m40),
-* 25.5 us (ff_1v9_125) after a 10 us ramp.
 .subckt elver_bias vdd vss ib ib_vi
 
 *** PTAT loop: IP = n UT ln(K) / R1, K = 4
@@ -32,7 +8,11 @@ XP2 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps
 * NMOS pair in weak inversion (table tt L=8 gm/ID 20: ID/W 0.054 uA/um -> W 18 at 1 uA);
 * XN2 is 4 x XN1, so dVGS = n UT ln 4, about 50 mV at 27 C
 XN1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 W=18 L=8 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XN2 pg n1 ns vss sky130_fd_pr__nfet_01v8 W=72 L=8 ad=20.88 as=20.88 pd=144.58 ps=144.58
+* loop-gain probe (0 V, 0 A; benches/biasloop.sp injects through them): the beta multiplier's
+* positive loop, the diode n1 to XN2's gate n1g
+Vlp_bp n1 n1g DC 0
+Ilp_bp 0 n1g DC 0
+XN2 pg n1g ns vss sky130_fd_pr__nfet_01v8 W=72 L=8 ad=20.88 as=20.88 pd=144.58 ps=144.58
 * R1 about 56 kOhm (171 squares; 54.3k at -40 C, 59.3k at 125 C, tt): IP 0.94 uA at tt_1v8_27
 XR1 ns vss vss sky130_fd_pr__res_high_po W=1 L=171
 
@@ -43,7 +23,12 @@ XR1 ns vss vss sky130_fd_pr__res_high_po W=1 L=171
 XP3 pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP4 b  pc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN3 b  a  vss vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XN4 pc b  a   vss sky130_fd_pr__nfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* loop-gain probe (0 V, 0 A; benches/biasloop.sp): the VGS/R loop, XN3's drain b to XN4's gate bg
+Vlp_bc b bg DC 0
+Ilp_bc 0 bg DC 0
+XN4 pc bg a   vss sky130_fd_pr__nfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* compensation at b: the loop's crossover from 12 to 17 MHz (48 to 53 deg) down to a few MHz
+XCB b vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 * R2 about 0.60 MOhm (narrowest res_high_po; 0.58 at -40 C, 0.63 at 125 C, tt): IC 0.97 uA at tt_1v8_27
 XR2 a vss vss sky130_fd_pr__res_high_po W=0.35 L=600
 

@@ -1,89 +1,78 @@
-* elver_ladder: MOS-only R-2R current-division ladder (Vittoz's pseudo-resistor
-* ladder) with rail-to-rail branch switches; sinks Iref from vsum and vdump at root.
-* Ports: vsum vdump root vg s7..s0 sb7..sb0 vss (order as instantiated in elver_dac).
-* Operating point at tt_1v8_27, Iref = 10 uA, lines at 0.5 V: elver_vi servoes root to
-*   about 0.25 V (vg about 0.9 V); every shunt unit is then saturated (pinch-off below the
-*   lines), so vsum - vdump moves the output by hundredths of an LSB per mV (R7).
-*
-* Units: 23 identical nfet_01v8, W=75 L=12 (900 um2), each its own instance so that each
-* draws its own mismatch. L=12 sits inside the kit's 8 <= L <= 20 bin, away from its edges;
-* 900 um2 gives sigma_VT = 3.36 mV um / 30 um = 0.112 mV. The MSB shunt carries 5 uA, 0.067
-* uA/um: gm/ID about 18 (table tt: gm/ID 18 at 0.097 uA/um for L=8 and 0.050 for L=16), so
-* sigma_u = gm/ID x sigma_VT = about 0.2 %, above the 0.115 % of the DNL budget (R9): the unit
-* would need about 2.5 times the area, or a lower gm/ID, which the INL below does not allow.
-* Why W=75 L=12 (ladder sweep, build/dev scans of the ladder alone, tt 27 C, lines 0.5 V,
-* ideal 10 uA sink): with the shunts saturated, the kit's BSIM4 model does not keep forward /
-* reverse superposition: the series pairs, which work at small VDS in weak inversion near
-* the LSB end, conduct 8 % more than superposition gives (one unit, VS 0.48 V, VD 0.5 V), so
-* each node's split ratio sits at 1.83 (LSB end) to 2.04 (MSB) instead of 2. The MSB weight
-* falls with W/L and rises with L (L=16 W=56: 131 LSB; L=10 W=300: 123 LSB); W=75 L=12
-* puts it at 128.9 and gives the lowest INL the saturated ladder reached, 2.2 to 2.4 LSB
-* (1.6 to 3.0 LSB over the five corners). A ladder with its pinch-off above the lines
-* (vg >= 1.1 V) reaches 0.4 to 0.5 LSB, but its units are then resistors and 1 mV between
-* vsum and vdump costs 2 to 4 LSB: rejected (docs/failures.md).
-* Drain and source of a unit are named for the current's direction: drain on
-* the lines' side (higher voltage), source towards root.
-*   shunt k (2R):  one unit from switch node dk to node nk (n7 is root)
-*   series (R):    two units in parallel from n(k-1) to nk
-*   termination:   one unit from vdump to n0 (2R); it has no switch: it and the
-*                  bit-0 shunt carry Iref/256 = 39 nA, so a switch's drop there
-*                  (< 0.1 mV at the bit-7 size below) changes nothing that can
-*                  be seen, and a gate on vg would only add charge to vg.
-*
-* Branch switches: nfet_01v8 W=4 L=0.15 gated rail to rail by elver_drv (R1):
-* at VGS = vdd - 0.5 V = 1.2 V (ss_1v7) with body effect, Ron is about 150 Ohm,
-* so the bit-7 branch (5 uA) drops under 1 mV; the shunt unit's drain then moves
-* by less than a mV, which at I_R/I_F ~1 % (the lines are not fully saturated)
-* moves its current by < 0.03 %, about 0.04 LSB (the sweep's INL shows it).
-* Its gate charge (~6 fF) is taken from vdd logic, never from vg.
-* One size for every bit: the drop scales with the branch current, so the small
-* branches are the more exact and the layout keeps one switch cell.
-* The off switch sees vsum - vdump (mV) across it, so it leaks almost nothing.
-*
-* Junctions: ad = as = W x 0.29 um, pd = ps = 2 (W + 0.29) um (no shared
-* diffusion assumed; layout may share and lower them).
 .subckt elver_ladder vsum vdump root vg s7 s6 s5 s4 s3 s2 s1 s0 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 vss
-* shunt units (2R), one per bit; n7 is root (MSB)
-XU7  d7 vg root vss sky130_fd_pr__nfet_01v8 W=75 L=12 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XU6  d6 vg n6   vss sky130_fd_pr__nfet_01v8 W=75 L=12 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XU5  d5 vg n5   vss sky130_fd_pr__nfet_01v8 W=75 L=12 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XU4  d4 vg n4   vss sky130_fd_pr__nfet_01v8 W=75 L=12 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XU3  d3 vg n3   vss sky130_fd_pr__nfet_01v8 W=75 L=12 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XU2  d2 vg n2   vss sky130_fd_pr__nfet_01v8 W=75 L=12 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XU1  d1 vg n1   vss sky130_fd_pr__nfet_01v8 W=75 L=12 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XU0  d0 vg n0   vss sky130_fd_pr__nfet_01v8 W=75 L=12 ad=21.75 as=21.75 pd=150.58 ps=150.58
-* series elements (R = two units in parallel), from the LSB side down to root
-XR7a n6 vg root vss sky130_fd_pr__nfet_01v8 W=75 L=12 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XR7b n6 vg root vss sky130_fd_pr__nfet_01v8 W=75 L=12 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XR6a n5 vg n6   vss sky130_fd_pr__nfet_01v8 W=75 L=12 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XR6b n5 vg n6   vss sky130_fd_pr__nfet_01v8 W=75 L=12 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XR5a n4 vg n5   vss sky130_fd_pr__nfet_01v8 W=75 L=12 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XR5b n4 vg n5   vss sky130_fd_pr__nfet_01v8 W=75 L=12 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XR4a n3 vg n4   vss sky130_fd_pr__nfet_01v8 W=75 L=12 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XR4b n3 vg n4   vss sky130_fd_pr__nfet_01v8 W=75 L=12 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XR3a n2 vg n3   vss sky130_fd_pr__nfet_01v8 W=75 L=12 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XR3b n2 vg n3   vss sky130_fd_pr__nfet_01v8 W=75 L=12 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XR2a n1 vg n2   vss sky130_fd_pr__nfet_01v8 W=75 L=12 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XR2b n1 vg n2   vss sky130_fd_pr__nfet_01v8 W=75 L=12 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XR1a n0 vg n1   vss sky130_fd_pr__nfet_01v8 W=75 L=12 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XR1b n0 vg n1   vss sky130_fd_pr__nfet_01v8 W=75 L=12 ad=21.75 as=21.75 pd=150.58 ps=150.58
-* termination (2R) to the dump line: the pseudo-ground end of the ladder
-XT   vdump vg n0 vss sky130_fd_pr__nfet_01v8 W=75 L=12 ad=21.75 as=21.75 pd=150.58 ps=150.58
-* branch switches: sk steers shunt k to vsum, sbk to vdump (make-before-break in elver_drv)
-XS7  vsum  s7  d7 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSB7 vdump sb7 d7 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS6  vsum  s6  d6 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSB6 vdump sb6 d6 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS5  vsum  s5  d5 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSB5 vdump sb5 d5 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS4  vsum  s4  d4 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSB4 vdump sb4 d4 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS3  vsum  s3  d3 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSB3 vdump sb3 d3 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS2  vsum  s2  d2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSB2 vdump sb2 d2 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS1  vsum  s1  d1 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSB1 vdump sb1 d1 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XS0  vsum  s0  d0 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSB0 vdump sb0 d0 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* SHUNT UNITS (2R), ONE PER BIT
+* W/L 4/36 as two L=18 devices in series: pinch-off 0.2 V or more above the lines at
+* ss_1v7_m40 with vg under vdd - 0.1 V at ss_1v7_125 (make ladder-sweep); W=4 and L=18 sit
+* inside the kit's W 3-5 um and L 8-20 um bins; 144 um2 a unit for the mismatch run
+XU7a d7 vg u7 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU7b u7 vg root vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU6a d6 vg u6 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU6b u6 vg n6 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU5a d5 vg u5 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU5b u5 vg n5 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU4a d4 vg u4 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU4b u4 vg n4 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU3a d3 vg u3 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU3b u3 vg n3 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU2a d2 vg u2 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU2b u2 vg n2 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU1a d1 vg u1 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU1b u1 vg n1 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU0a d0 vg u0 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU0b u0 vg n0 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* SERIES ELEMENTS (R), TWO UNITS IN PARALLEL, LSB SIDE DOWN TO ROOT
+XR7a1 n6 vg r7a vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR7a2 r7a vg root vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR7b1 n6 vg r7b vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR7b2 r7b vg root vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR6a1 n5 vg r6a vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR6a2 r6a vg n6 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR6b1 n5 vg r6b vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR6b2 r6b vg n6 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR5a1 n4 vg r5a vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR5a2 r5a vg n5 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR5b1 n4 vg r5b vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR5b2 r5b vg n5 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR4a1 n3 vg r4a vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR4a2 r4a vg n4 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR4b1 n3 vg r4b vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR4b2 r4b vg n4 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR3a1 n2 vg r3a vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR3a2 r3a vg n3 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR3b1 n2 vg r3b vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR3b2 r3b vg n3 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR2a1 n1 vg r2a vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR2a2 r2a vg n2 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR2b1 n1 vg r2b vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR2b2 r2b vg n2 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR1a1 n0 vg r1a vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR1a2 r1a vg n1 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR1b1 n0 vg r1b vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR1b2 r1b vg n1 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* TERMINATION (2R) TO THE DUMP LINE
+* no switch: it carries Iref/256, and a gate on vg would only load vg
+XTa vdump vg t0 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTb t0 vg n0 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* BRANCH SWITCHES, RAIL TO RAIL FROM ELVER_DRV
+* W=40: Ron about 30 Ohm at vdd 1.8 V, 0.05 % of the MSB unit; wider ones lose the INL at
+* 125 C to junction leakage (make ladder-sweep)
+XS7  vsum  s7  d7 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XSB7 vdump sb7 d7 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XS6  vsum  s6  d6 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XSB6 vdump sb6 d6 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XS5  vsum  s5  d5 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XSB5 vdump sb5 d5 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XS4  vsum  s4  d4 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XSB4 vdump sb4 d4 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XS3  vsum  s3  d3 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XSB3 vdump sb3 d3 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XS2  vsum  s2  d2 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XSB2 vdump sb2 d2 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XS1  vsum  s1  d1 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XSB1 vdump sb1 d1 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XS0  vsum  s0  d0 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XSB0 vdump sb0 d0 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 .ends elver_ladder

@@ -1,93 +1,111 @@
-* elver_vi: V-to-I bias of the DAC; Iref = vset / Rset sunk from the ladder's root, and the
-* loop that sets the ladder's gate voltage vg.
-* Ports: vdd vss vset vline rs vg root ib (order as instantiated in elver_dac).
-*   vset  0.6 V reference; rs  top of Rset (in elver_rnet); the pass device sources Iref into rs
-*   vline 0.5 V line (not used inside this first cut: see the vg loop note below)
-*   vg    gate line of the 23 ladder units (about 170 pF); root  the ladder's root, sunk by M2
-*   ib    elver_bias sinks 1 uA here; a diode-connected PMOS from vdd takes it
-*
-* Three parts:
-* 1. V-to-I loop: OTA (nfet_01v8_lvt pair, PMOS mirror load) drives the gate pg of the pass
-*    device so that rs = vset; pass and copy are the same stack, so the copy carries Iref to din.
-* 2. Mirror: low-voltage NMOS diode side (M3 cascode over M1, M1's drain x1 held at vbc - VGS3),
-*    output device M2, whose drain is root.
-* 3. vg loop: a symmetrical OTA (PMOS input, push-pull output, B = 4) compares root with x1 and
-*    drives vg: it servoes root to x1, so M2 has the terminal voltages of M1 (Vds matched, ratio
-*    exact to mismatch) and root sits at x1 (about 0.25 V), above M2's Vdsat. The units'
-*    pinch-off then sits at root + the window set by Iref (below the 0.5 V lines).
 .subckt elver_vi vdd vss vset vline rs vg root ib
+* vline is not used inside: root's target is the CTAT voltage vct, not a replica of the lines
 
-*** bias: the 1 uA from ib, mirrored where current is needed
-* ib diode: lvt so that ib sits near vdd - 0.6 V, well above the bias sink's 0.3 V compliance
+*** BIAS FROM IB
+* ib diode, lvt: ib sits near vdd - 0.6 V, above the bias sink's 0.3 V compliance
 XPB   ib   ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7 L=8 ad=2.03 as=2.03 pd=14.6 ps=14.6
-* 1 uA into the NMOS diode nb that sets the OTA tail
+* 1 uA into the OTA tail diode
 XPB1  nb   ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7 L=8 ad=2.03 as=2.03 pd=14.6 ps=14.6
 XNB   nb   nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.6 ps=8.6
-* 2 uA into the cascode-bias diode: W/L 1/10 puts vbc about 0.25 V above M3's VGS (tracks Vdsat)
-XPB2  vbc  ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=14 L=8 ad=4.06 as=4.06 pd=28.6 ps=28.6
-XNBC  vbc vbc vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=10 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
-*** 1. V-to-I loop
-* OTA tail 1 uA; W/L 1/2 keeps its Vdsat under the 0.14 V left at ss -40 C below the lvt pair
+*** V-TO-I LOOP
+* tail 1 uA; W/L 1/2 keeps its Vdsat under the 0.14 V left at ss_1v7_m40 below the lvt pair
 XNT   tvi  nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.6 ps=8.6
-* input pair at 0.6 V common mode: nfet_01v8_lvt (VGS 0.30 to 0.46 V at 0.5 uA) leaves the tail
-* its headroom; 320 um2 each: sigma(dVT) = 5.46 mV um x sqrt(2/320) = 0.43 mV (0.07 % of vset)
-* rs on the diode side (+ input): rs up -> pg up -> pass current down
-XNI1  oa   rs   tvi vss sky130_fd_pr__nfet_01v8_lvt W=40 L=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* lvt pair at 0.6 V common mode, 320 um2 each: sigma(dVT) 0.43 mV, 0.07 % of vset
+* rs up -> pg up -> pass current down
+XNI1  oa    rs   tvi vss sky130_fd_pr__nfet_01v8_lvt W=40 L=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
 XNI2  ota_o vset tvi vss sky130_fd_pr__nfet_01v8_lvt W=40 L=8 ad=11.6 as=11.6 pd=80.6 ps=80.6
-* PMOS mirror load: pfet_01v8_lvt W=2 L=20, near the pass device's current density at 0.5 uA
-* (W/L 1/10 against 60/40 at 10 uA), so oa sits near pg and the systematic offset stays well
-* under the random one; small gate area keeps the mirror pole above 200 kHz.
-* sigma(dVT) = 10.9 mV um x sqrt(2/40) = 2.4 mV, input-referred x gm_load/gm_in (about 0.2)
+* lvt load near the pass device's current density, so oa sits near pg (low systematic offset)
 XPL1  oa    oa vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XPL2  ota_o oa vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=20 ad=0.58 as=0.58 pd=4.6 ps=4.6
-* loop-gain probe (0 V, 0 A; benches/biasloop.sp injects through them): V-to-I loop, OTA output
-* ota_o to the pass gate pg
+* loop-gain probe (0 V, 0 A; benches/biasloop.sp): OTA output ota_o to the pass gate pg
 Vlp_vi ota_o pg DC 0
 Ilp_vi 0 pg DC 0
-* pass device and its copy: each a stack of two pfet_01v8_lvt W=60 L=20 (W/L 60/40; VSG about
-* 1.0 V at 10 uA, gm/ID about 4: table tt L=16 gives gm/ID 4.0, VSG 1.05 V at 0.53 uA/um, and the
-* stack's 0.17 uA/um at L=40 is about 0.42 uA/um at L=16). 2 x 1200 um2 a side: sigma(dVT) = 10.9 mV um x sqrt(2/2400)
-* = 0.31 mV, x gm/ID 4 = 0.13 % copy-to-pass current (budget 0.5 % at 3 sigma with M1/M2).
-* Their 20 pF of gate is the V-to-I loop's dominant pole at pg.
+* pass device and copy, two W=60 L=20 lvt in series a side (W/L 60/40, gm/ID about 4 at 10 uA):
+* 2400 um2 a side, 0.13 % copy-to-pass current; their 20 pF at pg is the loop's dominant pole
 XPP1  pp   pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=20 ad=17.4 as=17.4 pd=120.6 ps=120.6
 XPP2  rs   pg pp  vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=20 ad=17.4 as=17.4 pd=120.6 ps=120.6
 XPC1  pc   pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=20 ad=17.4 as=17.4 pd=120.6 ps=120.6
 XPC2  din  pg pc  vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=20 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
-*** 2. mirror, NMOS, gates referred to vss
-* M1, M2: nfet_01v8 W=120 L=20 (2400 um2) at 10 uA, ID/W 0.083 uA/um: gm/ID about 16 (table tt
-* L=16: gm/ID 15.3 at 0.097 uA/um, VGS 0.63 V), so Vdsat is about 0.1 V and root at x1 keeps
-* M2 saturated; sigma(dVT) = 3.36 mV um x sqrt(2/2400) = 0.097 mV, x gm/ID 16 = 0.16 % of the
-* mirror ratio (3 sigma 0.47 %, budget 0.5 %).
-* M3 cascode: wide, short, near weak inversion, so that x1 = vbc - VGS3 is set by vbc.
+*** MIRROR
+* M1, M2 W/L 240/20: weak inversion keeps VDSAT under root at 125 C (0.15 V); 4800 um2,
+* sigma(dVT) = 3.36 mV um x sqrt(2/4800) = 0.069 mV, 0.14 % of the ratio at gm/ID 20
+* M3 cascode, its gate vbc from the drain loop below, so x1 follows root
 XN3   din  vbc x1  vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XN1   x1   din vss vss sky130_fd_pr__nfet_01v8 W=120 L=20 ad=34.8 as=34.8 pd=240.6 ps=240.6
-* M2's gate is din itself. No series R in the gate line: a resistor there adds 4kTR x gm2^2 below
-* the filter corner, more than it removes (2.3 kOhm with 20 pF gave 52 uVrms at the output, code
-* 255, tt); a filter that takes the diode side out of the 10 Hz - 1 MHz band needs a corner below
-* 10 Hz (a GOhm pseudo-resistor with a start-up bypass), not built in this cut. The 2 x 20 pF of
-* M1 and M2 gate roll the diode side off above gm1/(2 pi 40 pF), about 0.5 MHz.
-XN2   root din vss vss sky130_fd_pr__nfet_01v8 W=120 L=20 ad=34.8 as=34.8 pd=240.6 ps=240.6
+XN1   x1   din vss vss sky130_fd_pr__nfet_01v8 W=240 L=20 ad=69.6 as=69.6 pd=480.6 ps=480.6
+* M2's gate is din itself: a series R in the gate line adds 4kTR x gm2^2 below its corner
+* (2.3 kOhm with 20 pF gave 52 uVrms at the output, code 255, tt)
+XN2   root din vss vss sky130_fd_pr__nfet_01v8 W=240 L=20 ad=69.6 as=69.6 pd=480.6 ps=480.6
 
-*** 3. vg loop: root servoed to x1
-* tail 2 uA from ib (x2)
-XPVT  tvg  ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=14 L=8 ad=4.06 as=4.06 pd=28.6 ps=28.6
-* PMOS lvt pair at 0.25 V common mode, weak inversion (gm/ID about 22 at 1 uA)
-* root low -> XPV1 takes more -> vg up -> the ladder conducts more -> root up
+*** DRAIN LOOP: X1 HELD AT ROOT
+* M1 and M2 see one VDS wherever vg leaves root, in saturation or not: at 125 C root sits
+* near M2's knee, and at ff 125 C on 1.7 V vg meets its rail and root falls below it
+XPDT  tdr  ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7 L=8 ad=2.03 as=2.03 pd=14.6 ps=14.6
+* lvt pair, 80 um2 each: sigma(dVT) 1.2 mV
+* x1 up -> XPD1 takes less -> vbc down -> x1 down
+XPD1  dd1  x1   tdr vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XPD2  dd2  root tdr vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* lvt mirrors, L=8
+XND1  dd1  dd1 vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XND2  dd2  dd2 vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XND3  pdd  dd1 vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XNDO  vbo  dd2 vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=8 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XPDD  pdd  pdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=8 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XPDO  vbo  pdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=8 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* loop-gain probe (0 V, 0 A; benches/biasloop.sp): amplifier output vbo to M3's gate vbc
+Vlp_dr vbo vbc DC 0
+Ilp_dr 0 vbc DC 0
+* dominant pole at vbc
+XCDR  vbc  vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+*** ROOT TARGET VCT = VGS(XNCT) X RR / RC
+* root about 0.24 V at -40 C, 0.20 V at 27 C, 0.15 V at 125 C, for the ladder's region
+XPB3  ctb  ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7 L=8 ad=2.03 as=2.03 pd=14.6 ps=14.6
+* deep weak inversion: VGS falls with temperature nearly in the ratio root must
+XNCT  ctb  cta vss vss sky130_fd_pr__nfet_01v8 W=160 L=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
+* loop-gain probe (0 V, 0 A; benches/biasloop.sp): XNCT's drain ctb to the follower's gate ctg
+Vlp_ct ctb ctg DC 0
+Ilp_ct 0 ctg DC 0
+* the follower sets cta, so Rc carries VGS(XNCT) / Rc
+XNCF  ctf  ctg cta vss sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XRC   cta  vss vss sky130_fd_pr__res_high_po W=0.35 L=520
+* dominant pole at ctb
+XCCT  ctb  vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+* 1:1 into Rr; Rr / Rc about 0.47, one resistor type
+XPCT1 ctf  ctf vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7 L=8 ad=2.03 as=2.03 pd=14.6 ps=14.6
+XPCT2 vct  ctf vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7 L=8 ad=2.03 as=2.03 pd=14.6 ps=14.6
+XRR   vct  vss vss sky130_fd_pr__res_high_po W=0.35 L=249
+* vct filtered above about 70 kHz (with Rr): its noise reaches the output through vg and the
+* ladder's gate capacitance (noise bench, code 255)
+XCVCT vct  vss sky130_fd_pr__cap_mim_m3_1 W=70 L=70
+
+*** VG LOOP: ROOT SERVOED TO VCT
+* tail 1 uA: a slower vg loop puts less of its noise on vg, and so on the output
+XPVT  tvg  ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7 L=8 ad=2.03 as=2.03 pd=14.6 ps=14.6
+* lvt pair in weak inversion; root low -> XPV1 takes more -> vg up -> root up
 XPV1  na   root tvg vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XPV2  nbb  x1   tvg vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
-* NMOS lvt diodes (low VGS keeps the pair's drains low enough to stay saturated)
+XPV2  nbb  vct  tvg vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* lvt diodes keep the pair's drains low
 XNA   na   na  vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XNBD  nbb  nbb vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
-* left side turned up into a PMOS diode, then x4 to the pull-up
-XNC   pcd  na  vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XPCD  pcd  pcd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=8 ad=1.16 as=1.16 pd=8.6 ps=8.6
-* push-pull output: 4 uA each side at rest, up to 8 uA either way into vg's 170 pF
-XPO   vgo  pcd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=8 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XNO   vgo  nbb vss vss sky130_fd_pr__nfet_01v8_lvt W=16 L=16 ad=4.64 as=4.64 pd=32.6 ps=32.6
-* loop-gain probe (0 V, 0 A; benches/biasloop.sp injects through them): vg loop, driver output
-* vgo to the ladder's gate line vg
+* cascodes from ib hold the mirror outputs near 1 V whatever vg does; gated from ctb instead,
+* the operating point did not converge at ss_1v7_m40
+XNCC  pcd  ib  ncc vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNC   ncc  na  vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XPCD  pcd  pcd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+* push-pull output, x4 in unit devices: 2 uA a side at rest, low density so that vg reaches
+* within 0.1 V of vdd
+XPO1  vgo  pcd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XPO2  vgo  pcd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XPO3  vgo  pcd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XPO4  vgo  pcd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XNOC  vgo  ib  nco vss sky130_fd_pr__nfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XNO1  nco  nbb vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNO2  nco  nbb vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNO3  nco  nbb vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNO4  nco  nbb vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* loop-gain probe (0 V, 0 A; benches/biasloop.sp): driver output vgo to the gate line vg
 Vlp_vg vgo vg DC 0
 Ilp_vg 0 vg DC 0
 .ends elver_vi

@@ -3,6 +3,7 @@
 Expected figures are worked out by hand from how each case was made (see
 tests/cases/make_cases.py), not by the code under test.
 """
+import math
 import os
 
 import pytest
@@ -115,7 +116,7 @@ def _transfer_dir(tmp_path, values, log="gmin_ok.log", rows=None):
         (tmp_path / "run.log").write_text(f.read())
     lines = []
     for k, v in enumerate(values):
-        cols = (v, 0.3, 0.5 + 1e-3, 0.5, 1.0, -0.4, -0.1, 0.5, 0.08, 0.2 + k * 1e-4)
+        cols = (v, 0.3, 0.5 + 1e-3, 0.5, 1.0, -0.4, -0.1, 0.5, 0.08, 0.2 + k * 1e-4, 0.3, 0.1 + k * 1e-4)
         lines.append(" ".join(f"{k} {c}" for c in cols))
     if rows is not None:
         lines = rows(lines)
@@ -134,6 +135,7 @@ def test_post_transfer_prints_the_figures(tmp_path):
     assert figs["po_margin_c255_v"] == pytest.approx(0.3)
     assert figs["no_margin_c0_v"] == pytest.approx(0.42)
     assert figs["pinchoff_margin_v"] == pytest.approx(0.2)  # the least over the codes
+    assert figs["mirror_margin_v"] == pytest.approx(0.3 - (0.1 + 255e-4))  # the least
     assert figs["vg_v"] == pytest.approx(1.0)
 
 
@@ -145,7 +147,7 @@ def test_post_transfer_keeps_whole_codes_only(tmp_path):
         for line in lines:
             out.append(line)
             k = float(line.split()[0])
-            out.append(" ".join(f"{k + 0.5} {c}" for c in (9.0, 0.1, 0.5, 0.5, 1.0, -0.4, -0.1, 0.5, 0.08, 0.01)))
+            out.append(" ".join(f"{k + 0.5} {c}" for c in (9.0, 0.1, 0.5, 0.5, 1.0, -0.4, -0.1, 0.5, 0.08, 0.01, 0.3, 0.29)))
         return out
     d = _transfer_dir(tmp_path, [float(x) for x in curve("msb_low.txt")], rows=with_half_codes)
     figs = dict(post.transfer(d))
@@ -222,39 +224,123 @@ def test_tian_on_a_loaded_break():
     assert measure.tian_loop_gain(vy, iv)[0].real == pytest.approx(T, rel=1e-6)
 
 
-def _settling_dir(tmp_path):
-    # The settling bench's code sequence: 0 -> 255 at 100 us, 255 -> 0 at 140 us,
-    # 0 -> 127 at 180 us (b7 stays low), 127 -> 128 at 220 us; the output follows each
-    # code with one time constant of 1 us, sampled every 20 ns up to 260 us.
+def _settling_dir(tmp_path, hold_tail=0.0):
+    # The settling bench's code sequence (run 1): 0 -> 255 at 300 us, 255 -> 0 at 340 us,
+    # 0 -> 127 at 380 us (b7 stays low), 127 -> 128 at 420 us, 128 -> 255 at 460 us (b7 stays
+    # high), 255 -> 85 at 500 us (b0 stays high); the output follows each code with one time
+    # constant of 1 us, sampled every 20 ns up to 540 us. Run 2: 0 -> 255 at 10 us from code 0,
+    # the same time constant, up to 50 us, plus a tail of hold_tail volts that decays with
+    # 1 ms; run 3's operating point at code 255 is the final value of that tail.
     with open(os.path.join(CASES, "gmin_ok.log")) as f:
         (tmp_path / "run.log").write_text(f.read())
     import math
-    codes = [(0.0, 0), (100e-6, 255), (140e-6, 0), (180e-6, 127), (220e-6, 128)]
-    lines, v = [], 0.5
-    for i in range(13001):
-        t = i * 20e-9
+
+    def wave(codes, t):
         k = max(j for j, (te, _) in enumerate(codes) if te <= t)
         te, code = codes[k]
         start = 0.5 if k == 0 else 0.5 + codes[k - 1][1] / 256
         final = 0.5 + code / 256
-        v = final + (start - final) * math.exp(-(t - te) / 1e-6)
+        return final + (start - final) * math.exp(-(t - te) / 1e-6), code
+
+    codes = [(0.0, 0), (300e-6, 255), (340e-6, 0), (380e-6, 127), (420e-6, 128),
+             (460e-6, 255), (500e-6, 85)]
+    lines = []
+    for i in range(27001):
+        t = i * 20e-9
+        v, code = wave(codes, t)
         b7 = 1.8 if code >= 128 else 0.0
         b0 = 1.8 if code % 2 else 0.0
         cols = (v, 0.2, 0.84, b7, b0)
         lines.append(" ".join(f"{t:.9e} {c:.12g}" for c in cols))
     (tmp_path / "settling.dat").write_text("\n".join(lines) + "\n")
+    lines = []
+    hold = [(0.0, 0), (10e-6, 255)]
+    for i in range(2501):
+        t = i * 20e-9
+        v, code = wave(hold, t)
+        if t >= 10e-6:
+            v -= hold_tail * math.exp(-(t - 10e-6) / 1e-3)
+        b7 = 1.8 if code >= 128 else 0.0
+        lines.append(f"{t:.9e} {v:.12g} {t:.9e} {b7}")
+    (tmp_path / "settling_hold.dat").write_text("\n".join(lines) + "\n")
+    final = 0.5 + 255 / 256
+    (tmp_path / "settling_final.dat").write_text(f" {final:.10e}  {final:.10e} \n")
     return str(tmp_path)
 
 
 def test_post_settling_of_known_steps(tmp_path):
     # settling to 0.5 LSB of a step dV with a 1 us time constant takes ln(dV / (LSB/2)) us:
     # 0 <-> 255: dV = 255/256 V, ln(0.99609 / 0.0019531) = 6.2344 us, the same both ways;
-    # 127 -> 128: dV = 1 LSB, ln(2) = 0.6931 us. The fall ends at the 0 -> 127 edge (180 us).
+    # 127 -> 128: dV = 1 LSB, ln(2) = 0.6931 us. The fall ends at the 0 -> 127 edge (380 us).
+    # 255 -> 85: dV = 170/256 V, ln(0.66406 / 0.0019531) = 5.8289 us.
     figs = dict(post.settling(_settling_dir(tmp_path)))
     assert figs["rise_us"] == pytest.approx(6.2344, abs=0.03)
     assert figs["fall_us"] == pytest.approx(6.2344, abs=0.03)
     assert figs["mid_us"] == pytest.approx(0.6931, abs=0.03)
+    assert figs["c85_us"] == pytest.approx(5.8289, abs=0.03)
+    assert figs["hold_us"] == pytest.approx(6.2344, abs=0.03)
     assert figs["root_min_v"] == pytest.approx(0.2)
+
+
+def test_post_settling_after_a_hold_counts_a_slow_tail(tmp_path):
+    # a tail of 3 mV (1 ms) below the final value: 0.5 LSB = 1.953 mV is reached after
+    # 1 ms x ln(3 / 1.953) = 429 us, long after run 2 ends (40 us after the edge): not settled
+    with pytest.raises(MeasureError, match="not settled"):
+        post.settling(_settling_dir(tmp_path, hold_tail=3e-3))
+
+
+def test_post_settling_after_a_hold_with_a_small_tail(tmp_path):
+    # a tail of 1 mV stays inside the band and adds to the step's own error, both below the
+    # final value: the band is left when 0.99609 V x exp(-t / 1 us) = 1.9531 mV - 1 mV x
+    # exp(-t / 1 ms), that is at t = ln(0.99609 / 0.96004e-3) us = 6.9447 us (the tail has
+    # fallen to 0.99308 mV there); at the end of run 2 it reads -exp(-0.04) mV
+    figs = dict(post.settling(_settling_dir(tmp_path, hold_tail=1e-3)))
+    assert figs["hold_us"] == pytest.approx(6.9447, abs=0.03)
+    assert figs["hold_tail_mv"] == pytest.approx(-1.0 * math.exp(-0.04), abs=0.01)
+
+
+def test_post_settling_refuses_a_missing_final_value(tmp_path):
+    d = _settling_dir(tmp_path)
+    os.remove(os.path.join(d, "settling_final.dat"))
+    with pytest.raises(MeasureError, match="settling_final.dat"):
+        post.settling(d)
+
+
+def _bufloop_dir(tmp_path, poles, r=0.1):
+    # one two-pole loop a code, T = 1000 / ((1 + jf/p1)(1 + jf/p2)), written as the two
+    # injections of a break with r = Zs/Zl (see test_tian_on_a_loaded_break): run 1 reads
+    # V(y) = -1/(1 + Tv), run 2 the probe current I = -Ti/(1 + Ti)
+    with open(os.path.join(CASES, "gmin_ok.log")) as f:
+        (tmp_path / "run.log").write_text(f.read())
+    f = [10 ** (1 + k / 200) for k in range(1401)]
+    for code, (p1, p2) in poles.items():
+        rv, ri = [], []
+        for x, t in zip(f, _two_pole(f, 1000.0, p1, p2)):
+            tv, ti = (1 + t) * (1 + r) - 1, (1 + t) * (1 + 1 / r) - 1
+            vy, iv = -1 / (1 + tv), -ti / (1 + ti)
+            rv.append(f"{x:.9e} {vy.real:.15e} {vy.imag:.15e}")
+            ri.append(f"{x:.9e} {iv.real:.15e} {iv.imag:.15e}")
+        (tmp_path / f"bufloop_c{code}_v.dat").write_text("\n".join(rv) + "\n")
+        (tmp_path / f"bufloop_c{code}_i.dat").write_text("\n".join(ri) + "\n")
+    return str(tmp_path)
+
+
+def test_post_bufloop_takes_the_worst_code(tmp_path):
+    # code 85 carries the loop of test_phase_margin_of_a_known_two_pole_loop (51.91 deg at
+    # 786.2 kHz); the others have their second pole ten times higher (more margin)
+    poles = {0: (1e3, 1e7), 85: (1e3, 1e6), 128: (1e3, 1e7), 255: (1e3, 1e7)}
+    figs = dict(post.bufloop(_bufloop_dir(tmp_path, poles)))
+    assert figs["pm_deg"] == pytest.approx(51.91, abs=0.1)
+    assert figs["pm_c85_deg"] == pytest.approx(51.91, abs=0.1)
+    assert figs["fc_khz"] == pytest.approx(786.15, rel=2e-3)
+    assert figs["pm_c0_deg"] > 80
+    assert figs["gain_db"] == pytest.approx(60.0, abs=0.01)
+
+
+def test_post_bufloop_refuses_a_missing_code(tmp_path):
+    poles = {0: (1e3, 1e7), 128: (1e3, 1e7), 255: (1e3, 1e7)}
+    with pytest.raises(MeasureError, match="bufloop_c85_v.dat"):
+        post.bufloop(_bufloop_dir(tmp_path, poles))
 
 
 def _startup_dir(tmp_path, final):

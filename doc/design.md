@@ -12,17 +12,17 @@ ladder and out of its root into the V-to-I's mirror. Bit k steers Iref x 2^k / 2
 the rest to the dump line, and the buffer holds vsum at vref, so
 out = vref + Rf x Iref x code / 256 with Rf / Rset = 5/3.
 
-Until a block is drawn, its long and high-impedance nodes carry estimated wire loads in
-`elver_dac.spice`, each from a route length at about 0.1 fF/um of met2 over substrate plus
-its vias. The ladder's share of vsum, vg and root goes when the drawn ladder is simulated,
-since its extraction holds its own wiring.
+Until a block is drawn, the long and high-impedance nodes between blocks carry estimated
+wire loads in `elver_dac.spice`, each from a route length at about 0.1 fF/um of met2 over
+substrate plus its vias. The ladder is drawn, and the DAC's benches simulate its extracted
+netlist, so its own wiring no longer appears as a wire load.
 
 | node | route | load |
 |---|---|---|
-| vsum | buffer input, switch row of the ladder, Rf array | 100 fF |
-| vg | vg driver to the 23 units | 100 fF |
-| root | MSB end of the ladder to the mirror's output device | 50 fF |
-| rs | pass device to the Rset array | 30 fF |
+| vsum | buffer input to the ladder's lines and the Rf array, about 0.5 mm | 50 fF |
+| vg | vg driver to the ladder's gate ring, about 0.3 mm | 30 fF |
+| root | the ladder's root track to the mirror's output device, about 0.3 mm | 30 fF |
+| rs | pass device to the Rset array, about 0.3 mm | 30 fF |
 | gp, gn (buffer) | floating class-AB pair to the output devices | see the buffer |
 
 ## Ladder
@@ -59,3 +59,79 @@ against the 0.3 % of the output budget. The array holds the units in one row wit
 each end, D B A B B A B A B D (A Rset, B Rf), which puts the centroids of A (4.67) and B
 (4.40) within 0.3 of a pitch. Each unit is its own instance so that each draws its own
 mismatch.
+
+## V-to-I
+
+`elver_vi` forces vset at rs, the top of Rset, and mirrors Iref into the ladder's root. It
+also sets the ladder's gate voltage vg and holds root on a voltage that falls with
+temperature.
+
+- **V-to-I loop.** An OTA with an nfet_01v8_lvt pair (320 um2 a device, sigma(dVT) 0.43 mV,
+  0.07 % of vset) drives the gate pg of the pass device. The pass device and its copy are
+  each two pfet_01v8_lvt W=60 L=20 in series (gm/ID about 4 at 10 uA, 2400 um2 a side,
+  0.13 % copy-to-pass current). Their 20 pF at pg is the loop's dominant pole.
+- **Mirror.** M1 and M2 are nfet_01v8 W=240 L=20 (4800 um2, 0.14 % of the ratio at gm/ID
+  20), with VDSAT 0.12 V at ff_1v9_125 and 0.07 V at -40 C. M2's gate is din itself: a
+  series resistor in the gate line adds 4kTR x gm2^2 below its corner.
+- **Root target.** XNCT, an nfet_01v8 W=160 L=1 fed 1 uA, works in deep weak inversion, where
+  its VGS falls most steeply with temperature. A follower puts that VGS across Rc
+  (res_high_po 0.35/520) and the current is copied 1:1 into Rr (0.35/249), so
+  vct = VGS x Rr / Rc, independent of the sheet resistance: about 0.24 V at -40 C, 0.20 V at
+  27 C and 0.15 V at 125 C, the root that the ladder needs (`ladder.md`). 10 pF on vct
+  filters its noise.
+- **vg loop.** A PMOS lvt pair in weak inversion compares root with vct and drives vg through
+  a push-pull stage of four unit devices a side. The pull-up is a low-density W=24 L=2 lvt
+  PMOS, so vg reaches within 0.06 V of vdd at 1.7 V.
+- **Drain loop.** A symmetrical lvt OTA compares M1's drain x1 with root and drives the
+  cascode gate vbc, with 1.8 pF at vbc. M1 and M2 then share one VDS even where root leaves
+  saturation at 125 C (design review R15). The transfer bench prints M2's VDS - VDSAT.
+
+The biasloop bench breaks every loop of the bias blocks by double injection: the V-to-I
+loop, the vg loop, the drain loop, the root target's follower loop, and elver_bias's VGS/R
+loop. It also prints the beta multiplier's positive return ratio, which must stay below one.
+
+## Bias
+
+`elver_bias` sums two self-biased 1 uA loops: a beta multiplier in weak inversion
+(IP = n UT ln 4 / R1, rising with temperature) and a VGS/R loop (IC = VGS / R2, falling),
+both over res_high_po, so that the sum is nearly flat over temperature and follows the sheet
+resistance. It sinks 2 uA for the buffer (ib) and 1 uA for the V-to-I (ib_vi). 0.8 pF at b
+gives the VGS/R loop its phase margin (it had 48 to 53 deg at a 12 to 17 MHz crossover
+without it). A start-up string of four pfet_01v8 W=0.5 L=20 pulls both PMOS gate lines down
+until both loops run. The startup bench runs vdd ramps of 10 us and 1 ms at every corner,
+and the planted fault `no_startup` (the start-up devices removed) must fail it.
+
+## Buffer
+
+`elver_buf` is a two-stage Miller amplifier, with a PMOS lvt input pair, a folded summing
+stage with a floating class-AB control pair and a push-pull output, plus a slow
+offset-nulling loop around it (a composite amplifier).
+
+- **Fast path.** The pair is pfet_01v8_lvt W=160 L=4 (640 um2, 1.5 pF on vsum) with a 12 uA
+  tail, sized for the gain-bandwidth that code 255 needs: below pinch-off the ladder hangs
+  its units' channel charge on vsum through their resistance (7.3 pF at code 85, 12 to 24 pF
+  at code 255), so the noise gain near crossover is 4 to 5 at code 255. The pair's offset is
+  left to the nulling loop. The output stage carries about 40 uA (replica ratios 30 and 32),
+  so gm_p + gm_n is about 1.4 mS at tt for the output pole with 200 pF. Miller compensation
+  is 5.05 pF with 33 kOhm from each output gate. A larger zero resistor lifts the loop gain
+  above 0 dB again near 10 MHz with 10 pF at ss_1v7_m40.
+- **Feedback capacitor.** Cf = 5.05 pF (Rf Cf = 0.5 us) meets the ladder's capacitance at
+  code 255. Cf of 2.2 pF let the rise overshoot by 80 to 100 mV, and 4.1 and 6.1 pF both
+  settled slower at ss_1v7_125.
+- **Offset-nulling loop.** 1 MOhm res_high_po resistors on inn and inp feed a large slow pair
+  of pfet_01v8 (8000 um2 a side in four devices, A_VT 5.86 mV um, 28 nA tail). Its load is a
+  mirror of 16 series nfet_01v8 W=1 L=20 a side (gm/ID 9 against the pair's 21, so the load's
+  mismatch enters at about 0.4 of its sigma). A 20 pF integrator across the mirror drives a
+  correction pair (1 uA tail) into the fold nodes, with a range of about +-11 mV at the input
+  and 0.1 times the fast pair's gm. The loop suppresses the fast path's offset about 19
+  times, with its unity gain at 120 to 240 Hz. The 1 MOhm resistors keep the pair's 14 pF of
+  gate off vsum above about 11 kHz. The slow pair is regular-VT: a pfet_01v8_lvt pair at
+  28 nA sat in triode above its load at 125 C.
+- **Power-up.** The nulling amplifier's own branches carry 14 nA, so its nodes nul and nd take
+  about 150 us to come up. A free integrator wound up meanwhile and took 1.47 ms to bring
+  the output within 0.5 LSB at tt (startup bench). The integrator is therefore held shorted
+  until about 200 us after the bias starts (a 28 nA ramp into 8 pF and an inverter), and the
+  output sits at the fast path's own offset until then. In a part whose fast pair has a
+  large random offset, the nulling loop still takes of the order of its 1.3 ms time
+  constant to remove it after the release: the startup row is judged at the corners without
+  mismatch.

@@ -107,3 +107,106 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
 - Fix: root falls with temperature, about 0.24 V at -40 C, 0.20 V at 27 C and 0.15 V at
   125 C, set by elver_vi; W/L 4/36 then gives 0.07 to 0.20 LSB at the five corners with vg
   at most 1.58 V at ss_1v7_125 (`doc/ladder.md`, "Temperature and process").
+
+## 7. The buffer against the ladder below pinch-off (second cut)
+
+Seen in `signoff sim signoff/elver.toml settling`, `bufloop`, `transfer` and `supply` runs
+at the corners named, and in AC decks of the ladder alone while the buffer was resized.
+
+- Rise of 13.2 us at tt with the first cut's buffer. Cause: the units' channel charge hangs
+  on vsum through their resistance, 7.3 pF at code 85 and 12 to 24 pF at code 255, so the
+  noise gain near crossover is 4 to 5 at code 255 (the review's R16 counted the conductance
+  alone). Fix: Cf 5.05 pF, a 12 uA tail, a 40 uA output stage, Cc 5.05 pF with 33 kOhm.
+- The first bufloop bench (AC at vref, T = vsum / (vref - vsum)) gave a real, negative T of
+  85.5 dB from 10 mHz to 10 Hz with the composite amplifier, whose nulling loop carries vref
+  into the output. Fix: double injection at the buffer's inn pin from 10 mHz.
+- The nulling pair in pfet_01v8_lvt at 28 nA sat in triode above its load at ff_1v9_125 and
+  added no gain. Fix: pfet_01v8.
+- A nulling load of single nfet W=1 L=20 devices left one of three samples at 1.33 mV. Fix:
+  16 devices in series a side.
+- Replica currents raised 1.5 times drew 62 uA in the output stage and 129.9 uA in all. Fix:
+  replica ratios of 30 and 32, 40 uA output.
+- Rz of 42.5 kOhm gave a second 0 dB crossing near 9.7 MHz at ss_1v7_m40 with 10 pF. Fix:
+  32.7 kOhm. A 16 uA tail with 3.2 pF never settled its fall. The tail stays at 12 uA.
+- Power-up: the free integrator wound up during the fast loop's start, and the output took
+  1.47 ms to come within 0.5 LSB at tt (`signoff sim ... startup`, runs of 3 ms after the
+  ramp). The start-up bench had judged the output against its value 200 us after the ramp,
+  which hid this. A 2.3 pF balancing capacitor from nul to vss cut the drift under 1.5 mV
+  but slowed the start-up to 126 us. A release 40 us after the bias started still left
+  2.0 ms, because the nulling amplifier's own nodes (14 nA branches) were still rising and
+  unbalanced (dev rerun of the startup deck with nul and nd saved). Fix: the bench runs 3 ms
+  past the ramp, and the integrator is held shorted until about 200 us after the bias
+  starts, when nul and nd have come up. That brings the 10 us ramps to 50 to 57 us, but on
+  the 1 ms ramp the release comes while vdd is still rising and the output is not yet in
+  regulation, so the integrator winds up again: 818 to 2151 us at four corners (the
+  whole `signoff run`). Not fixed: the startup row stays on signoff/pending. Left to try is
+  an integrator that holds, rather than integrates, while the fast loop's error is large
+  (conditional integration), which would also keep it still during code steps.
+
+## 8. The V-to-I for the falling root (second cut)
+
+Seen in `signoff sim signoff/elver.toml transfer`, `biasloop` and `startup` runs while the
+V-to-I was redesigned, and in operating-point decks of the V-to-I.
+
+- A replica of the cascode on vct, with the vg loop holding root at x1: with vg about 0.1 V
+  under vdd at 125 C the vg driver's pull-up lost its mirror ratio and the OTA's offset
+  reached 12 to 18 mV. At ff_1v9_125 on 1.7 V vg railed, M2 left saturation and out_full fell
+  to 1.4455 V. Fix: vg servoed to vct, and a drain loop of its own for M1's drain.
+- Scaling W=4 diodes to W=16 output devices in the vg driver gave about 11 % current error.
+  Fix: unit instances.
+- A PMOS cascode bias from two stacked lvt diodes did not fit 1.7 V at -40 C and the
+  operating point fell into a dead state. Removed.
+- Cascodes gated from ctb, or on the drain amplifier, stopped the operating point from
+  converging at ss_1v7_m40 (gmin and source stepping failed). Fix: the vg OTA's cascodes
+  are gated from ib, and the drain amplifier has none.
+- A reset line of the biasloop bench stood after the next loop's injection, so one loop read
+  T = -1. The post script's check caught it. Fix: the reset moved.
+- elver_bias's VGS/R loop had 48 to 53 deg at a 12 to 17 MHz crossover. Fix: 0.8 pF at b
+  (80 to 84 deg).
+- Noise rose to 262 uVrms with the new root target: noise on vct and in the vg OTA reaches
+  vg, and the output through the ladder's gate capacitance. Fix: 10 pF on vct and a 1 uA vg
+  tail (187 uVrms at tt).
+
+## 9. The drawn ladder (layout and its benches)
+
+Seen in `signoff run signoff/ladder.toml` and `signoff sim` runs of it while drawing.
+
+- Dummy units with their gates on vg failed LVS (63 devices against 62): a dummy is dropped
+  only when gate, drain and source share one net. Fix: the dummies' poly is its own, tied to
+  vss.
+- The ladder bench's first servo (vg = 1e4 x (vroot - root)), left on through the DC sweep,
+  found false solutions at codes 96, 160 and 224 (vg 6.47 kV, root -0.50 V) under signoff's
+  ngspice set-up, and a linear servo for the operating point alone found vg = 14.4 V at
+  ff_1v9_125 and printed a passing 0.205 LSB. Fix: a tanh-bounded servo (0 to 2.5 V) for one
+  operating point, vg held for the sweep, root printed at every code.
+- The whole DAC on the ladder extracted with resistance ran far too long for CI: 200 us of
+  the transfer staircase took 198 s against about 12 s on the schematic, most of it from
+  Magic's resistor mesh on vss (3041 of 3736 resistors, 0.01 Ohm to 10 TOhm; with vss shorted
+  73 s). Sparse tap contacts cut the mesh to 1846 resistors. Fix: the DAC's configuration
+  simulates the ladder extracted with capacitance, and the ladder's own configuration judges
+  its INL on the netlist with resistance.
+
+## 10. Rising settling of 10.1 us (tt) and 11.4 us (ss_1v7_125) in the whole second cut
+
+- Seen: `signoff sim signoff/elver.toml settling` at the five corners with the second cut's
+  buffer and V-to-I together: rise 10.08 us (tt), 9.63 (ss_1v7_m40), 11.44 (ss_1v7_125),
+  7.24 (ff_1v9_m40), 9.72 us (ff_1v9_125); fall 2.3 to 4.1 us. Each block alone had met it:
+  the buffer with an ideal vg and sink gave 6.0 us (tt) and 6.3 us (ss_1v7_125), and with the
+  first cut's V-to-I 7.7 and 8.8 us.
+- Cause, from a rerun of the step after a hold (the settling deck's second run, 40 us, with
+  vsum, root, vg, x1 and din saved, ss_1v7_125): the 10 uA step pulls vsum 67 mV down before
+  the buffer answers, the ladder's nodes and root follow (0.151 to 0.122 V), and vg dips
+  38 mV through the units' gate capacitance. The vg loop then drives vg 45 mV above its rest
+  and the output overshoots 35 mV, returning with vg and the ladder's own RC (about 60 kOhm
+  against 30 pF).
+- Attempts (the same 40 us deck, ss_1v7_125; rise to 0.5 LSB): (1) the buffer resized for
+  code 255 (failure note 7): 8.8 us with the first cut's V-to-I; (2) the drain loop made 16
+  times slower (29 pF at vbc): 12.35 us against 11.39; (3) the vg driver's output cut from
+  four unit devices a side to one: 14.09 us, a smaller overshoot but a slower tail; (4) the
+  vg loop closed on a replica of the ladder, four units in series from vline carrying
+  Iref / 8, so that it does not see vsum's dips: 11.07 us, since the coupled vg dip still
+  disturbs the replica; (5) Cf of 6.1, 7.2 and 9.9 pF: 12.05, 12.75 and 14.25 us.
+- Not fixed: the row settle_rise stays on signoff/pending with its figures. What is left to
+  try is a vg that the ladder's channel cannot move (a reservoir against vss several times
+  the units' 30 pF of gate, which costs area), or a buffer that answers the step sooner so
+  that vsum dips less.
