@@ -106,7 +106,7 @@ a row names another run, results are from `signoff run signoff/elver.toml` and `
      - medium
      - A drain loop holds M1's drain at root, so M1 and M2 share one VDS in or out of saturation.
      - out_full at 1.7 V at every corner; transfer prints mirror_margin_v; biasloop prints root, x1 and M2's margin
-     - met except at ff_1v9_125 on 1.7 V, where vg meets its rail, root falls to 0.112 V and M2 leaves saturation by 10 mV; the drain loop keeps the ratio and out_full is 1.4878 V there
+     - met except at ff_1v9_125 on 1.7 V, where vg meets its rail, root falls to 0.112 V and M2 leaves saturation by 10 mV; the drain loop keeps the ratio and out_full is 1.4878 V there; at the crossings ff_1v7_125 and ss_lowrc_1v7_125 vg sits at its rail and the vg loop has no gain left (doc/crossings.md, listed on signoff/pending)
    * - R16
      - Below pinch-off the ladder loads vsum and slows the closed loop at code 255.
      - high

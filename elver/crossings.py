@@ -12,6 +12,8 @@ import re
 import sys
 
 ROW = re.compile(r"^row (\S+), (.+?) on the (\S+): (\S+) (\S*) ?\((.*)\) at (\S+)(.*)$")
+# a row some of whose runs gave no value: signoff names each such run and its reason
+UNMEASURED = re.compile(r"^row (\S+), not measured: (.*)$")
 
 
 def main(argv):
@@ -27,6 +29,10 @@ def main(argv):
     rows = []
     for line in lines:
         if not line.startswith("row "):
+            continue
+        u = UNMEASURED.match(line)
+        if u:
+            rows.append(("(several)", u.group(1), "none", "", "not measured: " + u.group(2)))
             continue
         m = ROW.match(line)
         if not m:
