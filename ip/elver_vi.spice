@@ -81,6 +81,8 @@ XRR   vct  vss vss sky130_fd_pr__res_high_po W=0.35 L=249
 XCVCT vct  vss sky130_fd_pr__cap_mim_m3_1 W=70 L=70
 
 *** VG LOOP: ROOT SERVOED TO VCT
+* Slow after start-up, so that vg floats on the units' gate capacitance through a code step
+* and the loop does not answer root's dip
 * tail 1 uA: a slower vg loop puts less of its noise on vg, and so on the output
 XPVT  tvg  ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7 L=8 ad=2.03 as=2.03 pd=14.6 ps=14.6
 * lvt pair in weak inversion; root low -> XPV1 takes more -> vg up -> root up
@@ -94,17 +96,59 @@ XNBD  nbb  nbb vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8
 XNCC  pcd  ib  ncc vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XNC   ncc  na  vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XPCD  pcd  pcd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
-* push-pull output, x4 in unit devices: 2 uA a side at rest, low density so that vg reaches
-* within 0.1 V of vdd
-XPO1  vgo  pcd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
-XPO2  vgo  pcd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
-XPO3  vgo  pcd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
-XPO4  vgo  pcd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+
+* SLOW OUTPUT, ALWAYS ON
+* eight unit devices in series a side, 1/8 of a unit: 60 nA a side at rest and a loop 32
+* times slower than the start-up output's, unity gain near 5 kHz on the units' 28 pF
+* Unit devices, not one small device, keep the mirror in its diode's bin.
+XPS1  ps1  pcd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XPS2  ps2  pcd ps1 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XPS3  ps3  pcd ps2 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XPS4  ps4  pcd ps3 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XPS5  ps5  pcd ps4 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XPS6  ps6  pcd ps5 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XPS7  ps7  pcd ps6 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XPS8  vgo  pcd ps7 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XNSC  vgo  ib  ns0 vss sky130_fd_pr__nfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XNS1  ns0  nbb ns1 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNS2  ns1  nbb ns2 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNS3  ns2  nbb ns3 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNS4  ns3  nbb ns4 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNS5  ns4  nbb ns5 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNS6  ns5  nbb ns6 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNS7  ns6  nbb ns7 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNS8  ns7  nbb vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
+
+* START-UP OUTPUT
+* x4 in unit devices, 2 uA a side at rest: brings vg up within a few us of the bias
+* Both sides are cut at their sources together when the timer ends, so that no imbalance
+* reaches vg.
+XPO1  vgo  pcd pfs vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XPO2  vgo  pcd pfs vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XPO3  vgo  pcd pfs vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XPO4  vgo  pcd pfs vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
 XNOC  vgo  ib  nco vss sky130_fd_pr__nfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
-XNO1  nco  nbb vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XNO2  nco  nbb vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XNO3  nco  nbb vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XNO4  nco  nbb vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNO1  nco  nbb nfs vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNO2  nco  nbb nfs vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNO3  nco  nbb nfs vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNO4  nco  nbb nfs vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* regular VT and L=1: the cut output must leak far less than the slow output's 60 nA at 125 C
+* (L=0.15 leaked enough at ff_1v9_125 to lift root 14 mV)
+XPFS  pfs  fstb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNFS  nfs  fst  vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* START-UP TIMER
+* 24 nA (XPB / 42) into 1.5 pF crosses the inverter 30 to 65 us after the bias starts
+XPTM  rmp  ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCTM  rmp  vss sky130_fd_pr__cap_mim_m3_1 W=27 L=27
+* long first inverter: little through-current while the ramp crosses it
+XI1P  tm1  rmp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI1N  tm1  rmp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI2P  fstb tm1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI2N  fstb tm1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XI3P  fst  fstb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI3N  fst  fstb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
 * loop-gain probe (0 V, 0 A; benches/biasloop.sp): driver output vgo to the gate line vg
 Vlp_vg vgo vg DC 0
 Ilp_vg 0 vg DC 0

@@ -79,9 +79,17 @@ temperature.
   vct = VGS x Rr / Rc, independent of the sheet resistance: about 0.24 V at -40 C, 0.20 V at
   27 C and 0.15 V at 125 C, the root that the ladder needs (`ladder.md`). 10 pF on vct
   filters its noise.
-- **vg loop.** A PMOS lvt pair in weak inversion compares root with vct and drives vg through
-  a push-pull stage of four unit devices a side. The pull-up is a low-density W=24 L=2 lvt
-  PMOS, so vg reaches within 0.06 V of vdd at 1.7 V.
+- **vg loop.** A PMOS lvt pair in weak inversion compares root with vct and drives vg
+  through a push-pull output in two parts that share the pair and its mirrors. The start-up
+  output has four unit devices a side (2 uA a side at rest) and brings vg up within a few
+  microseconds of the bias. A timer (24 nA into 1.5 pF and three inverters) cuts both sides
+  of it at their sources 30 to 65 us after the bias starts. From then on only the slow
+  output drives vg: eight unit devices in series a side, 1/8 of a unit, 60 nA at rest, so
+  that the loop's gain-bandwidth falls 32 times (crossover 0.8 to 3.5 kHz, biasloop). During
+  a code step vg then floats on the units' 28 pF of gate and follows the channel, and the
+  loop does not answer root's dip, which had set the full-scale rise (`settling.md`). The
+  cut switches are regular-VT devices with L = 1 um: with L = 0.15 um their leakage at
+  ff_1v9_125 lifted root by 14 mV against the slow output's 60 nA.
 - **Drain loop.** A symmetrical lvt OTA compares M1's drain x1 with root and drives the
   cascode gate vbc, with 1.8 pF at vbc. M1 and M2 then share one VDS even where root leaves
   saturation at 125 C (design review R15). The transfer bench prints M2's VDS - VDSAT.
