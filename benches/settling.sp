@@ -13,7 +13,7 @@ elver settling: full-scale steps 0 -> 255 -> 0, 127 -> 128 and 255 -> 85 into 10
 * loop counts against it. The post script (elver.post settling) finds the b7 edges and prints
 * rise_us fall_us mid_us c85_us hold_us (to +-0.5 LSB of the final value), the slewing part
 * of each apart (*_slew_us: until within 10% of the step), and the lowest root and vg during
-* each step of run 1 (R1, R4).
+* each step of run 1 (R1, R4), with vsum's lowest value and vg's largest excursion from rest.
 .param hold = 1
 .param ts = 10u
 .csparam vddc = {vdd}
@@ -34,7 +34,12 @@ Vq0 q0 0 DC 0 PWL(0 0 {ts} 0 {ts + 1n} {vdd} {ts + 40u} {vdd} {ts + 40u + 1n} 0 
 Xdac vdd 0 vref vline vset b7 b6 b5 b4 b3 b2 b1 b0 out elver_dac
 Rload out 0 100k
 Cload out 0 50p
-.save v(out) v(xdac.root) v(xdac.vg) v(b7) v(b0)
+* time points at most 20 ns apart from 1 us before run 2's step, as tmax 20 ns gives run 1:
+* the edges of a pulse on a node of its own are breakpoints (flat before tk)
+.param tk = 1
+Vtick tick 0 PULSE(0 1 {tk} 10n 10n 0 40n)
+Rtick tick 0 1k
+.save v(out) v(xdac.root) v(xdac.vg) v(b7) v(b0) v(xdac.vsum)
 .control
 set num_threads=1
 
@@ -63,10 +68,11 @@ alterparam hold = 0
 alterparam ts = 100u
 reset
 tran 10n 340u 0 20n
-wrdata settling.dat v(out) v(xdac.root) v(xdac.vg) v(b7) v(b0)
+wrdata settling.dat v(out) v(xdac.root) v(xdac.vg) v(b7) v(b0) v(xdac.vsum)
 
 * RUN 2: FULL-SCALE STEP AFTER A LONG HOLD AT CODE 0
 alterparam ts = 5m
+alterparam tk = 4.999m
 reset
 tran 1u 5.04m 0 1u
 wrdata settling_hold.dat v(out) v(b7)

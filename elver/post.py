@@ -23,8 +23,8 @@ from elver.measure import (LSB_V, MeasureError, check_log, inl_dnl, phase_margin
 # The last four: VDS and VDSAT of the buffer's output devices XPO (pfet) and XNO (nfet), R5.
 TRANSFER_COLS = ("out", "root", "vsum", "vline", "vg", "po_vds", "po_vdsat", "no_vds", "no_vdsat",
                  "margin", "m2_vds", "m2_vdsat")
-# Columns that benches/settling.sp writes in run 1: output, root, vg and the bits b7 and b0.
-SETTLING_COLS = ("out", "root", "vg", "b7", "b0")
+# Columns that benches/settling.sp writes in run 1: output, root, vg, the bits b7 and b0, vsum.
+SETTLING_COLS = ("out", "root", "vg", "b7", "b0", "vsum")
 
 
 def _run_dir():
@@ -109,9 +109,11 @@ def settling(d):
     (b7 edges), with 0->127 and 128->255 between them (b0 moves, b7 does not); each code is
     held until the next code edge, and the final value of a step is the output just before
     the next edge of b0 or the end of the run. Run 2 steps 0->255 from the operating point
-    at code 0 (an endless hold); its final value is the operating point at code 255 (run 3)."""
+    at code 0 (an endless hold); its final value is the operating point at code 255 (run 3).
+    For each step of run 1 it also prints vsum's lowest value and vg's largest excursion from
+    its value just before the edge (signed), the mechanism of the full-scale rise."""
     t, cols = read_columns(os.path.join(d, "settling.dat"), len(SETTLING_COLS))
-    out, root, vg, b7, b0 = cols
+    out, root, vg, b7, b0, vsum = cols
     level = (max(b7) + min(b7)) / 2
     edges = _edges(t, b7, level)
     b0_edges = _edges(t, b0, level)
@@ -133,9 +135,13 @@ def settling(d):
         # slewing: until the output is within 10% of the step of its final value
         step = vw[-1] - vw[0]
         ts_slew = settling_time(tw, vw, te, tol=max(abs(step) * 0.1, LSB_V / 2))
+        vg_rest = vg[idx[0] - 1]
+        vg_exc = max((vg[i] - vg_rest for i in idx), key=abs)
         figs += [(f"{name}_us", ts * 1e6), (f"{name}_slew_us", ts_slew * 1e6),
                  (f"{name}_root_min_v", min(root[i] for i in idx)),
-                 (f"{name}_vg_min_v", min(vg[i] for i in idx))]
+                 (f"{name}_vg_min_v", min(vg[i] for i in idx)),
+                 (f"{name}_vsum_min_v", min(vsum[i] for i in idx)),
+                 (f"{name}_vg_exc_mv", 1e3 * vg_exc)]
         roots.append(min(root[i] for i in idx))
         vgs.append(min(vg[i] for i in idx))
     figs += [("root_min_v", min(roots)), ("vg_min_v", min(vgs))]

@@ -180,7 +180,7 @@ def test_settling_steps_final_values(tmp_path):
                     code = c
             out = 0.5 + code * LSB_V
             b7, b0 = 1.8 * (code >> 7), 1.8 * (code & 1)
-            f.write(" ".join(f"{x:.12e} {v:.10e}" for v in (out, 0.2, 1.5, b7, b0)) + "\n")
+            f.write(" ".join(f"{x:.12e} {v:.10e}" for v in (out, 0.2, 1.5, b7, b0, 0.5)) + "\n")
     steps = datasheet.settling_steps(str(tmp_path))
     assert set(steps) == {"rise", "fall"}
     assert steps["rise"][2] == pytest.approx(0.5 + 255 * LSB_V)

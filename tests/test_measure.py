@@ -230,7 +230,9 @@ def _settling_dir(tmp_path, hold_tail=0.0):
     # high), 255 -> 85 at 500 us (b0 stays high); the output follows each code with one time
     # constant of 1 us, sampled every 20 ns up to 540 us. Run 2: 0 -> 255 at 10 us from code 0,
     # the same time constant, up to 50 us, plus a tail of hold_tail volts that decays with
-    # 1 ms; run 3's operating point at code 255 is the final value of that tail.
+    # 1 ms; run 3's operating point at code 255 is the final value of that tail. At each step
+    # vsum moves 40 mV against the code (1 us) and vg by 30 mV x (t/1us) exp(-t/1us) against
+    # it, an excursion of 30 mV / e = 11.04 mV at 1 us.
     with open(os.path.join(CASES, "gmin_ok.log")) as f:
         (tmp_path / "run.log").write_text(f.read())
     import math
@@ -242,6 +244,13 @@ def _settling_dir(tmp_path, hold_tail=0.0):
         final = 0.5 + code / 256
         return final + (start - final) * math.exp(-(t - te) / 1e-6), code
 
+    def mechanism(codes, t):
+        k = max(j for j, (te, _) in enumerate(codes) if te <= t)
+        te, code = codes[k]
+        up = 0 if k == 0 else (1 if code > codes[k - 1][1] else -1)
+        x = (t - te) / 1e-6
+        return 0.5 - up * 0.04 * math.exp(-x), 0.84 - up * 0.03 * x * math.exp(-x)
+
     codes = [(0.0, 0), (300e-6, 255), (340e-6, 0), (380e-6, 127), (420e-6, 128),
              (460e-6, 255), (500e-6, 85)]
     lines = []
@@ -250,7 +259,8 @@ def _settling_dir(tmp_path, hold_tail=0.0):
         v, code = wave(codes, t)
         b7 = 1.8 if code >= 128 else 0.0
         b0 = 1.8 if code % 2 else 0.0
-        cols = (v, 0.2, 0.84, b7, b0)
+        vsum, vg = mechanism(codes, t)
+        cols = (v, 0.2, vg, b7, b0, vsum)
         lines.append(" ".join(f"{t:.9e} {c:.12g}" for c in cols))
     (tmp_path / "settling.dat").write_text("\n".join(lines) + "\n")
     lines = []
@@ -280,6 +290,14 @@ def test_post_settling_of_known_steps(tmp_path):
     assert figs["c85_us"] == pytest.approx(5.8289, abs=0.03)
     assert figs["hold_us"] == pytest.approx(6.2344, abs=0.03)
     assert figs["root_min_v"] == pytest.approx(0.2)
+    # vsum's lowest value: 0.46 V at the edge of a rising step, the rest value 0.5 V (reached
+    # at the window's end) on the fall; vg's excursion signed, against the code's direction
+    assert figs["rise_vsum_min_v"] == pytest.approx(0.46, abs=1e-6)
+    assert figs["mid_vsum_min_v"] == pytest.approx(0.46, abs=1e-6)
+    assert figs["fall_vsum_min_v"] == pytest.approx(0.5, abs=1e-6)
+    assert figs["rise_vg_exc_mv"] == pytest.approx(-11.04, abs=0.01)
+    assert figs["fall_vg_exc_mv"] == pytest.approx(11.04, abs=0.01)
+    assert figs["c85_vg_exc_mv"] == pytest.approx(11.04, abs=0.01)
 
 
 def test_post_settling_after_a_hold_counts_a_slow_tail(tmp_path):
