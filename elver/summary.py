@@ -21,6 +21,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = os.path.join(ROOT, "signoff", "elver.toml")
 BENCHES = ("transfer", "settling", "bufloop", "biasloop")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+BAR = re.compile(r"(?<!\\)\|")
 
 
 def figures(run_dir):
@@ -58,8 +59,10 @@ def table_rows(spec_dir):
     with open(path) as f:
         lines = [line.rstrip("\n") for line in f if line.startswith("|")]
     for line in lines[2:]:
-        cells = [c.strip() for c in line.strip("|").split("|")]
-        if len(cells) != 8:
+        # a cell may hold an escaped bar (\|)
+        line = line.strip()
+        cells = [c.strip().replace("\\|", "|") for c in BAR.split(line[1:-1])]
+        if not line.endswith("|") or line.endswith("\\|") or len(cells) != 8:
             raise SystemExit(f"{path}: unparsed line {line!r}")
         about, limit, worst, unit, where, _, _, status = cells
         rows.append((names.get(about, about), limit, worst, unit, where, status))
