@@ -11,7 +11,7 @@ CONFIG = signoff/elver.toml
 comma := ,
 space := $(subst ,, )
 # the Python packages the project imports (elver/*.py, layout/, tests/)
-PY_PACKAGES = pytest numpy matplotlib pillow gdstk
+PY_PACKAGES = pytest numpy scipy matplotlib pillow gdstk
 
 .PHONY: deps tables ladder-sweep dac test layout extract convergence crossings logic flow cosim model datasheet clean
 

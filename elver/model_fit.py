@@ -14,6 +14,8 @@ as much as the slewing.
 """
 import math
 
+from scipy.optimize import minimize
+
 from elver.measure import HALF_LSB_V, MeasureError
 
 BITS = 8
@@ -75,43 +77,18 @@ def simulate_step(t, v0, v1, code, span, slew_rise, slew_fall, tau_zero, tau_ful
     return out
 
 
-def nelder_mead(f, x0, steps, iterations=400, tol=1e-10):
-    """Minimum of f near x0 by the Nelder-Mead simplex (first simplex: x0 plus each step
-    along its axis). Returns (x, f(x))."""
+def nelder_mead(f, x0, steps, iterations=400, tol=1e-10, xtol=1e-6):
+    """Minimum of f near x0 by scipy's Nelder-Mead simplex (first simplex: x0 plus each step
+    along its axis), stopped by counts and tolerances only. Returns (x, f(x))."""
     n = len(x0)
     simplex = [list(x0)] + [[x0[j] + (steps[i] if j == i else 0.0) for j in range(n)] for i in range(n)]
-    values = [f(x) for x in simplex]
-    for _ in range(iterations):
-        order = sorted(range(n + 1), key=lambda i: values[i])
-        simplex = [simplex[i] for i in order]
-        values = [values[i] for i in order]
-        if abs(values[-1] - values[0]) <= tol * (abs(values[0]) + tol):
-            break
-        centre = [sum(p[j] for p in simplex[:-1]) / n for j in range(n)]
-        worst = simplex[-1]
-
-        def towards(s):
-            return [c + s * (w - c) for c, w in zip(centre, worst)]
-
-        xr = towards(-1.0)
-        fr = f(xr)
-        if fr < values[0]:
-            xe = towards(-2.0)
-            fe = f(xe)
-            simplex[-1], values[-1] = (xe, fe) if fe < fr else (xr, fr)
-        elif fr < values[-2]:
-            simplex[-1], values[-1] = xr, fr
-        else:
-            xc = towards(0.5) if fr >= values[-1] else towards(-0.5)
-            fc = f(xc)
-            if fc < min(fr, values[-1]):
-                simplex[-1], values[-1] = xc, fc
-            else:
-                best = simplex[0]
-                simplex = [best] + [[b + 0.5 * (p - b) for b, p in zip(best, q)] for q in simplex[1:]]
-                values = [values[0]] + [f(x) for x in simplex[1:]]
-    i = min(range(n + 1), key=lambda i: values[i])
-    return simplex[i], values[i]
+    result = minimize(f, x0, method="Nelder-Mead",
+                      options={"initial_simplex": simplex, "maxiter": iterations,
+                               "maxfev": 2 * iterations * (n + 1), "xatol": xtol, "fatol": tol,
+                               "adaptive": False})
+    if not math.isfinite(result.fun):
+        raise MeasureError(f"the fit found no finite minimum: {result.message}")
+    return list(result.x), float(result.fun)
 
 
 def resample(t, v, t_edge, length, dt):
