@@ -211,7 +211,8 @@ def fit(t, out, edges, ops, vref):
     fall = model_fit.fit_fall(tw, vw, span)
     params = {"offset": static["offset"], "slew_rise": rise["slew_rise"],
               "slew_fall": fall["slew_fall"], "tau_zero": fall["tau_zero"],
-              "tau_full": rise["tau_full"], "k_bias": rise["k_bias"], "tau_bias": rise["tau_bias"]}
+              "tau_full": rise["tau_full"], "k_bias": rise["k_bias"], "tau_bias": rise["tau_bias"],
+              "k_dip": rise["k_dip"]}
     params.update({f"w{k}": w for k, w in enumerate(static["weights"])})
     return params, static, rise, fall
 
@@ -278,7 +279,10 @@ def main():
             ("slew_rise_v_per_us", params["slew_rise"] * 1e-6),
             ("slew_fall_v_per_us", params["slew_fall"] * 1e-6),
             ("pole_zero_us", params["tau_zero"] * 1e6), ("pole_full_us", params["tau_full"] * 1e6),
+            ("dip_gain_per_v", params["k_dip"]),
             ("bias_gain_per_v", params["k_bias"]), ("bias_tau_us", params["tau_bias"] * 1e6),
+            ("slew_rise_per_slope", rise["slew_per_slope"]),
+            ("slew_fall_per_slope", fall["slew_per_slope"]),
             ("fit_rise_cost", rise["cost"]), ("fit_fall_cost", fall["cost"])]
     figs += [(f"w{k}_mv", params[f"w{k}"] * 1e3) for k in range(7, -1, -1)]
     for name, value in figs:

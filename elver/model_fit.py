@@ -3,14 +3,15 @@
 Static transfer: out(code) = vref + offset + sum of w_k over the bits that are set, with
 offset and the weights read from operating points at codes 0, 1, 2, 4 ... 128.
 Dynamics: the model's own equations, integrated here, fitted to one full-scale step each way:
-    dy/dt = slew tanh(e / (slew tau))          e = vt + code g - y
+    dy/dt = slew tanh(e / (slew tau))              e = vt + code (lift - dip) - y
     (slew: slew_rise for e > 0, slew_fall for e < 0)
-    tau_bias dg/dt = k_bias share (vt - y) - g  share = code / span
+    tau d(dip)/dt = k_dip share (vt - y) - dip      share = code / span
+    tau_bias d(lift)/dt = k_bias share (vt - y) - lift
     tau = tau_zero + (tau_full - tau_zero) share
 The fall ends at code 0 (share 0): it sets slew_fall and tau_zero alone. The rise ends at
-code 255 (share 1): slew_rise, tau_full, k_bias and tau_bias. Each fit weighs the error to
-the final value on an asinh scale of 0.5 LSB, so the tail down to the settling band counts
-as much as the slewing.
+code 255 (share 1): slew_rise, tau_full, k_dip, k_bias and tau_bias. Each fit weighs the
+error to the final value on an asinh scale of 0.5 LSB, so the tail down to the settling band
+counts as much as the slewing.
 """
 import math
 
@@ -46,7 +47,7 @@ def static_out(code, offset, weights, vref):
 
 
 def simulate_step(t, v0, v1, code, span, slew_rise, slew_fall, tau_zero, tau_full,
-                  k_bias, tau_bias, dt=5e-9, eslew=1e-3):
+                  k_bias, tau_bias, k_dip=0.0, dt=5e-9, eslew=1e-3):
     """The model's output after an ideal code step at t = 0, from the settled value v0 to
     the code whose static output is v1 (code: v1 less the output at code 0, span: full
     scale), read at the times t (seconds, rising, from 0). Fourth-order Runge-Kutta."""
@@ -54,24 +55,27 @@ def simulate_step(t, v0, v1, code, span, slew_rise, slew_fall, tau_zero, tau_ful
     tau = tau_zero + (tau_full - tau_zero) * share
     avg, half = 0.5 * (slew_rise + slew_fall), 0.5 * (slew_rise - slew_fall)
 
-    def deriv(y, g):
-        e = v1 + code * g - y
+    def deriv(y, lift, dip):
+        e = v1 + code * (lift - dip) - y
         rate = avg + half * math.tanh(e / eslew)
-        return rate * math.tanh(e / (rate * tau)) + 1e-6 * e / tau, (k_bias * share * (v1 - y) - g) / tau_bias
+        drive = share * (v1 - y)
+        return (rate * math.tanh(e / (rate * tau)) + 1e-6 * e / tau,
+                (k_bias * drive - lift) / tau_bias, (k_dip * drive - dip) / tau)
 
     out = []
-    y, g, now = v0, 0.0, 0.0
+    y, lift, dip, now = v0, 0.0, 0.0, 0.0
     for target in t:
         if target < now - 1e-15:
             raise MeasureError("times do not rise")
         while now < target - 1e-15:
             h = min(dt, target - now)
-            a1, b1 = deriv(y, g)
-            a2, b2 = deriv(y + 0.5 * h * a1, g + 0.5 * h * b1)
-            a3, b3 = deriv(y + 0.5 * h * a2, g + 0.5 * h * b2)
-            a4, b4 = deriv(y + h * a3, g + h * b3)
+            a1, b1, c1 = deriv(y, lift, dip)
+            a2, b2, c2 = deriv(y + 0.5 * h * a1, lift + 0.5 * h * b1, dip + 0.5 * h * c1)
+            a3, b3, c3 = deriv(y + 0.5 * h * a2, lift + 0.5 * h * b2, dip + 0.5 * h * c2)
+            a4, b4, c4 = deriv(y + h * a3, lift + h * b3, dip + h * c3)
             y += h * (a1 + 2 * a2 + 2 * a3 + a4) / 6
-            g += h * (b1 + 2 * b2 + 2 * b3 + b4) / 6
+            lift += h * (b1 + 2 * b2 + 2 * b3 + b4) / 6
+            dip += h * (c1 + 2 * c2 + 2 * c3 + c4) / 6
             now += h
         out.append(y)
     return out
@@ -111,8 +115,10 @@ def resample(t, v, t_edge, length, dt):
 
 
 def _cost(tw, vw, final, model, scale=HALF_LSB_V):
-    return sum((math.asinh((m - final) / scale) - math.asinh((w - final) / scale)) ** 2
-               for m, w in zip(model, vw)) / len(vw)
+    value = sum((math.asinh((m - final) / scale) - math.asinh((w - final) / scale)) ** 2
+                for m, w in zip(model, vw)) / len(vw)
+    # a trial whose integration ran away is a poor fit, not an error
+    return value if math.isfinite(value) else 1e6
 
 
 def fit_fall(tw, vw, span):
@@ -121,51 +127,49 @@ def fit_fall(tw, vw, span):
     v0, v1 = vw[0], vw[-1]
     if not v0 - v1 > 0.5 * span:
         raise MeasureError(f"the fall runs from {v0:.4g} V to {v1:.4g} V: not a full-scale step down")
-    slew0, tau0 = _first_guess(tw, vw)
+    slope, tau0 = _first_guess(tw, vw)
 
     def cost(x):
-        s, tau = _slew(slew0, x[0]), math.exp(x[1])
+        s, tau = _slew(slope, x[0]), math.exp(x[1])
         return _cost(tw, vw, v1, simulate_step(tw, v0, v1, 0.0, span, s, s, tau, tau, 0.0, 1e-6))
 
-    best = None
-    for x0 in (-2.0, 0.0, 2.0):
-        x, c = nelder_mead(cost, [x0, math.log(tau0)], [1.0, 0.3], iterations=150)
-        if best is None or c < best[1]:
-            best = (x, c)
-    x, c = best
-    return {"slew_fall": _slew(slew0, x[0]), "tau_zero": math.exp(x[1]), "cost": c}
+    x, c = min((nelder_mead(cost, [x0, math.log(tau0)], [1.0, 0.3], iterations=150)
+                for x0 in (-2.0, 0.0, 2.0)), key=lambda fit: fit[1])
+    slew = _slew(slope, x[0])
+    return {"slew_fall": slew, "tau_zero": math.exp(x[1]), "slew_per_slope": slew / slope, "cost": c}
 
 
 def fit_rise(tw, vw, span, code):
-    """slew_rise (V/s), tau_full (s), k_bias (1/V) and tau_bias (s) from a step up to the
-    code (V above code 0) that ends near full scale."""
+    """slew_rise (V/s), tau_full (s), the ladder's dip (k_dip, 1/V) and the vg loop's recovery
+    (k_bias in 1/V, tau_bias in s) from a step up to the code (V above code 0) that ends near
+    full scale."""
     v0, v1 = vw[0], vw[-1]
     if not v1 - v0 > 0.5 * span:
         raise MeasureError(f"the rise runs from {v0:.4g} V to {v1:.4g} V: not a full-scale step up")
-    slew0, tau0 = _first_guess(tw, vw)
+    slope, tau0 = _first_guess(tw, vw)
 
     def cost(x):
-        s, tau, tb = _slew(slew0, x[0]), math.exp(x[1]), math.exp(x[3])
-        return _cost(tw, vw, v1, simulate_step(tw, v0, v1, code, span, s, s, tau, tau, x[2], tb))
+        s, tau, tb = _slew(slope, x[0]), math.exp(x[1]), math.exp(x[3])
+        return _cost(tw, vw, v1, simulate_step(tw, v0, v1, code, span, s, s, tau, tau, x[2], tb, x[4]))
 
-    best = None
-    # the bias loop's time constant is searched from two starts: the tail may be slower or
-    # faster than the main pole
-    for tb0 in (2 * tau0, 5 * tau0):
-        x, c = nelder_mead(cost, [0.0, math.log(tau0), 0.0, math.log(tb0)],
-                           [1.0, 0.3, 0.05, 0.5], iterations=300)
-        if best is None or c < best[1]:
-            best = (x, c)
-    x, c = best
-    return {"slew_rise": _slew(slew0, x[0]), "tau_full": math.exp(x[1]), "k_bias": x[2],
-            "tau_bias": math.exp(x[3]), "cost": c}
+    # Two starts, with a dip and a fast pole and without either: from the second alone the
+    # simplex can slide to a pole without slewing and miss the dip, and from the first alone
+    # to a dip where there is none.
+    x15 = math.log((1.5 - SLEW_LOW) / (SLEW_HIGH - 1.5))
+    starts = ([x15, math.log(0.5 * tau0), 0.3, math.log(5 * tau0), 0.5],
+              [x15, math.log(tau0), 0.0, math.log(5 * tau0), 0.0])
+    x, c = min((nelder_mead(cost, x0, [1.0, 0.3, 0.05, 0.5, 0.1], iterations=1000) for x0 in starts),
+               key=lambda fit: fit[1])
+    slew = _slew(slope, x[0])
+    return {"slew_rise": slew, "tau_full": math.exp(x[1]), "k_bias": x[2], "tau_bias": math.exp(x[3]),
+            "k_dip": x[4], "slew_per_slope": slew / slope, "cost": c}
 
 
-# The limiter's rate lies between SLEW_LOW and SLEW_HIGH times the step's mean slope from
-# 10 % to 70 % of the way. At four times that slope the limiter no longer shapes the step, so
-# a step that the pole alone sets leaves its slew at the upper bound rather than at an
-# arbitrary value.
-SLEW_LOW, SLEW_HIGH = 0.8, 4.0
+# The limiter's rate lies between SLEW_LOW and SLEW_HIGH times the step's mean slope from 10 %
+# to 70 % of the way. At four times that slope the limiter no longer shapes the step, so a
+# step without slewing leaves its slew at the upper bound rather than at an arbitrary value;
+# the bench prints each slew over the slope to show it.
+SLEW_LOW, SLEW_HIGH = 0.5, 4.0
 
 
 def _slew(slope, x):
@@ -206,7 +210,7 @@ def agreement(t_model, t_transistors):
 
 
 PARAMS = ("offset", "w7", "w6", "w5", "w4", "w3", "w2", "w1", "w0", "slew_rise", "slew_fall",
-          "tau_zero", "tau_full", "k_bias", "tau_bias")
+          "tau_zero", "tau_full", "k_bias", "tau_bias", "k_dip")
 
 
 def model_card(params, name="elver_dac_va"):

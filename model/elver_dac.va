@@ -5,8 +5,9 @@
 module elver_dac(vdd, vss, vref, vline, vset, b7, b6, b5, b4, b3, b2, b1, b0, out);
     inout vdd, vss, vref, vline, vset, b7, b6, b5, b4, b3, b2, b1, b0, out;
     electrical vdd, vss, vref, vline, vset, b7, b6, b5, b4, b3, b2, b1, b0, out;
-    electrical y;   // the loop's output behind rout
-    electrical g;   // relative error of the ladder's current (1 V is 100 %)
+    electrical y;       // the loop's output behind rout
+    electrical dip;     // the ladder's current lost as root and vg follow vsum (1 V is 100 %)
+    electrical lift;    // the vg loop's answer to the dip (1 V is 100 %)
 
     // STATIC TRANSFER
     parameter real offset = 0.0;        // out at code 0 less vref (V)
@@ -26,8 +27,10 @@ module elver_dac(vdd, vss, vref, vline, vset, b7, b6, b5, b4, b3, b2, b1, b0, ou
     parameter real tau_full = 0.5e-6 from (0:inf);  // pole at code 255 (s)
 
     // LADDER BIAS DISTURBANCE
-    // the loop's error pulls vsum, which reaches root through the units switched to vsum;
-    // the ladder's current then returns to its value with one time constant, tau_bias
+    // the loop's error pulls vsum down, root and vg follow through the units switched to
+    // vsum, and the ladder's current dips with the loop's own pole; the vg loop lifts it back
+    // and beyond, and the lift decays with tau_bias
+    parameter real k_dip = 0.0;                     // per V of loop error, at code 255
     parameter real k_bias = 0.0;                    // per V of loop error, at code 255
     parameter real tau_bias = 2e-6 from (0:inf);    // s
 
@@ -37,12 +40,12 @@ module elver_dac(vdd, vss, vref, vline, vset, b7, b6, b5, b4, b3, b2, b1, b0, ou
     parameter real rout = 1 from (0:inf);       // Ohm
 
     // current scales of the internal nodes, which hold none of the DAC's charge:
-    // 1 mS at y for a pole of 1 us, 1 mS at g
+    // 1 mS at y and dip for a pole of 1 us, 1 mS at lift
     localparam real cscale = 1e-9;
     localparam real gscale = 1e-3;
 
     real threshold, bit7, bit6, bit5, bit4, bit3, bit2, bit1, bit0;
-    real span, code, zero, target, share, tau, error, rate;
+    real span, code, zero, target, share, tau, drive, g, error, rate;
 
     analog begin
         // CODE PINS
@@ -66,14 +69,18 @@ module elver_dac(vdd, vss, vref, vline, vset, b7, b6, b5, b4, b3, b2, b1, b0, ou
         share = code / span;
 
         // BIAS ERROR
-        // tau_bias dg/dt = k_bias share (target - y) - g
-        I(g, vss) <+ gscale * (V(g, vss) - k_bias * share * (target - V(y, vss)));
-        I(g, vss) <+ ddt(gscale * tau_bias * V(g, vss));
+        // tau d(dip)/dt = k_dip drive - dip, tau_bias d(lift)/dt = k_bias drive - lift
+        tau = tau_zero + (tau_full - tau_zero) * share;
+        drive = share * (target - V(y, vss));
+        I(dip, vss) <+ cscale * (V(dip, vss) - k_dip * drive) / tau;
+        I(dip, vss) <+ ddt(cscale * V(dip, vss));
+        I(lift, vss) <+ gscale * (V(lift, vss) - k_bias * drive);
+        I(lift, vss) <+ ddt(gscale * tau_bias * V(lift, vss));
+        g = V(lift, vss) - V(dip, vss);
 
         // SLEW AND POLE
         // dy/dt = rate tanh(error / (rate tau)): error / tau when small, +-rate when large
-        tau = tau_zero + (tau_full - tau_zero) * share;
-        error = target + code * V(g, vss) - V(y, vss);
+        error = target + code * g - V(y, vss);
         rate = 0.5 * (slew_rise + slew_fall) + 0.5 * (slew_rise - slew_fall) * tanh(error / eslew);
         // The millionth of error / tau keeps y's row of the Jacobian from vanishing where a
         // Newton iterate saturates tanh. It moves the small-signal pole by 1 ppm.

@@ -53,6 +53,22 @@ def test_bias_term_overshoots_a_rise_only():
     assert abs(up[-1] - 1.495) < 1e-3
 
 
+def test_dip_splits_the_pole_of_a_small_rise():
+    # no slewing, no lift, code k_dip = 1/4 at full scale: with u = v1 - y and the dip q,
+    # tau du/dt = -(u - code q) and tau dq/dt = k_dip u - q, whose poles lie at 1/2 and 3/2
+    # of 1 / tau, each holding half the step: u = du0 (exp(-t / 2 tau) + exp(-3 t / 2 tau)) / 2
+    t = [0.0, 1e-6, 3e-6]
+    up = model_fit.simulate_step(t, 1.485, 1.495, SPAN, SPAN, 1e12, 1e12, 0.4e-6, 1.0e-6, 0.0, 1e-6,
+                                 0.25 / SPAN)
+    for k in (1, 2):
+        u = 0.005 * (math.exp(-0.5 * t[k] / 1e-6) + math.exp(-1.5 * t[k] / 1e-6))
+        assert up[k] == pytest.approx(1.495 - u, abs=1e-7)
+    # the fall to code 0 (share 0) has no dip: one pole of tau_zero
+    down = model_fit.simulate_step(t, 0.51, 0.50, 0.0, SPAN, 1e12, 1e12, 0.4e-6, 1.0e-6, 0.0, 1e-6,
+                                   0.25 / SPAN)
+    assert down[1] == pytest.approx(0.50 + 0.01 * math.exp(-2.5), abs=1e-7)
+
+
 def test_step_times_must_rise():
     with pytest.raises(MeasureError):
         model_fit.simulate_step([0.0, 2e-6, 1e-6], 0.5, 1.5, SPAN, SPAN, 1e6, 1e6, 1e-6, 1e-6, 0.0, 1e-6)
@@ -86,6 +102,20 @@ def test_fit_rise_returns_the_parameters_it_was_made_with():
     assert p["tau_full"] == pytest.approx(1.0e-6, rel=0.05)
     assert p["k_bias"] == pytest.approx(0.4, rel=0.05)
     assert p["tau_bias"] == pytest.approx(2.8e-6, rel=0.05)
+
+
+def test_fit_rise_returns_a_dip_it_was_made_with():
+    # a rise that slews, dips and then overshoots on the vg loop's lift, as the transistors'
+    # rise at tt_1v8_27 does
+    t = grid(20e-6, 20e-9)
+    v = model_fit.simulate_step(t, 0.5, 1.495, SPAN, SPAN, 0.9e6, 2e6, 0.5e-6, 0.35e-6, 0.25, 2.8e-6, 0.5)
+    p = model_fit.fit_rise(t, v, SPAN, SPAN)
+    assert p["slew_rise"] == pytest.approx(0.9e6, rel=0.05)
+    assert p["tau_full"] == pytest.approx(0.35e-6, rel=0.05)
+    assert p["k_dip"] == pytest.approx(0.5, rel=0.05)
+    assert p["k_bias"] == pytest.approx(0.25, rel=0.05)
+    assert p["tau_bias"] == pytest.approx(2.8e-6, rel=0.05)
+    assert model_fit.SLEW_LOW < p["slew_per_slope"] < model_fit.SLEW_HIGH
 
 
 def test_fits_refuse_a_step_the_wrong_way():
