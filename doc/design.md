@@ -144,18 +144,34 @@ offset-nulling loop around it (a composite amplifier).
 `model/elver_dac.va` stands for the whole DAC in system simulations. Its static transfer is
 out = vref + offset + the sum of the eight bit weights of the code, each pin read through a
 tanh threshold at vdd / 2; the weights come from the transistors' operating points at codes
-0, 1, 2, 4 ... 128 (and 255 as a check), so they carry the INL and DNL. The dynamics are an
-internal node y with dy/dt = rate tanh(error / (rate tau)): a pole tau for small errors and
-a slew limit for large ones, rate blending smoothly between the rise and fall slew by the
-error's sign, and tau moving linearly with the code from tau_zero to tau_full, because the
-ladder's channel charge on vsum grows with the code. A second state g carries the ladder's
-bias disturbance: a full-scale rise pulls vsum down, which reaches root through the units
-switched to vsum, and the ladder's current returns over tau_bias; the code's part of the
-output is raised by code x g. Every construct is continuous-time (no transition, cross,
+0, 1, 2, 4 ... 128 (and 255 as a check), so they carry the INL and DNL.
+
+The dynamics are an internal node y with dy/dt = rate tanh(error / (rate tau)): a pole tau for
+small errors and a slew limit for large ones, rate blending smoothly between the rise and
+fall slew by the error's sign, and tau moving linearly with the code from tau_zero to
+tau_full, because the ladder's channel charge on vsum grows with the code. The fall ends at
+code 0, where the ladder adds nothing to the output, so slew_fall and tau_zero alone shape it.
+
+A rise also disturbs the ladder's bias, and two further states carry that. The step pulls
+vsum down, root and vg follow through the units switched to vsum, and the ladder's current
+dips. The dip follows the loop's error with the loop's own pole tau and a gain k_dip. The vg
+loop then drives vg above its rest, which lifts the current beyond its value (gain k_bias),
+and the lift decays over tau_bias. The code's part of the output is raised by
+code x (lift - dip). A full-scale rise therefore slews first, is held back by the dip, and
+overshoots on the lift, and each of slew_rise, tau_full, k_dip, k_bias and tau_bias shapes a
+different part of it. With the lift alone the fit traded the slew for a slower pole and left
+slew_rise at its upper bound. In a trial fit with its own time constant free, on the model
+bench's transistor rise at tt_1v8_27 and ss_1v7_125, the dip's time constant came out within
+7 % of tau, so the model uses tau for both.
+
+Each slew is fitted between 0.5 and 4 times the step's mean slope from 10 % to 70 % of the way.
+At four times that slope the limiter no longer shapes the step, so a slew at that bound is not
+a measurement. The bench prints each slew over the slope (slew_rise_per_slope,
+slew_fall_per_slope) to show it. Every construct is continuous-time (no transition, cross,
 timer, idtmod or absdelay). The command bench `model` (elver/model_bench.py) fits the
-parameters to a full-scale rise and fall of the transistors at its corner (elver/model_fit.py)
-and runs the compiled model on the same steps; `make model` keeps each corner's parameters
-in model/params/.
+parameters to a full-scale rise and fall of the transistors at its corner (elver/model_fit.py,
+scipy's Nelder-Mead with fixed iteration counts) and runs the compiled model on the same
+steps; `make model` keeps each corner's parameters in model/params/.
 
 ## Code logic
 

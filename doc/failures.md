@@ -266,6 +266,19 @@ while the pin inverters switched slowly.
   bias tail rather than by slewing. Fix: the slew bounded to 0.8 to 4 times the step's mean
   10 to 70 % slope; slew_rise sits at that upper bound at every corner, so it is a bound,
   not a measured slew.
+- Cause of slew_rise at its bound, from the model bench's transistor rise at tt_1v8_27 with
+  vsum, root and vg saved: the output slews at about 0.9 V/us for 0.6 us while vsum sits
+  55 mV low, then slows while root and vg are still below their rest (the ladder's current
+  dipped), and overshoots 31 mV at 4.3 us on the vg loop's lift. The model's single bias state
+  could only lift the current, so the fit took a pole of 1 us for the slow middle and no
+  slew. Fix: a dip state that follows the loop's error with the loop's pole (k_dip). The
+  model bench then fits slew_rise at 1.36 (tt_1v8_27) and 1.33 (ss_1v7_125) times the mean
+  slope, and model_settling is 1.49 % and 1.61 %; fitted to the bench's transistor steps at
+  the other three corners, slew_rise lies at 1.22 to 1.41 times the slope.
+- slew_fall sat at the old lower bound (0.8 times the slope) at tt_1v8_27; the bound is now
+  0.5 and the fit gives 0.79. At ss_1v7_m40 the fall's ringing leaves the fit without a
+  minimum in the slew (the cost falls as the slew grows, with tau_zero near 0.58 us), so
+  slew_fall stays at its upper bound there (slew_fall_per_slope = 4).
 - At ss_1v7_m40 the transistors' full-scale fall rings (+409 mV to -72 mV within 2 us of the
   edge), which slew and one pole cannot follow: the model's fall settles 5.7 % away from the
   transistors' (limit 15 %). Left as it is; settle_fall is met there at 3.8 us.
