@@ -119,8 +119,8 @@ before the own rows were reordered, 25.8): the DAC's rows 16.3 minutes, its plan
 ## Tools
 
 The project needs ngspice, Magic, netgen, KLayout, OpenVAF, Verilator (with g++), Icarus
-Verilog, Yosys, OpenROAD with its flow scripts (ORFS, `$FLOW_HOME`), Python 3 with pip (numpy,
-matplotlib, pillow, pytest, gdstk), GNU make and **`signoff`**, the machine's sign-off
+Verilog, Yosys, OpenROAD with its flow scripts (ORFS, `$FLOW_HOME`), Python 3 with pip
+(numpy, scipy, matplotlib, pillow, pytest, gdstk), GNU make and **`signoff`**, the machine's sign-off
 command, which is the project's sign-off (`signoff help`). Its last line is the verdict:
 only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list (`signoff/pending`), which `make test` prints; the DAC is not signed off while
