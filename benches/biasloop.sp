@@ -10,7 +10,9 @@ elver biasloop: loop gains of the bias blocks' feedback loops, code 128
 * elver_bias's beta multiplier (bp) is a positive loop: it prints beta_loop_gain, its return
 * ratio at 1 Hz, and beta_loop_gain_max, the largest |T| over the sweep; both below one.
 * The deck prints the mirror's operating point (R15): root, x1 (the diode side's drain), the
-* root target vct, root - x1 and the output device's VDS - VDSAT (m2_margin_v), and vg.
+* root target vct, root - x1 and the output device's VDS - VDSAT (m2_margin_v), vg and its room
+* under vdd, and the mirror's ratio error I(M2) / I(M1) - 1, which the drain loop holds where vg
+* is at its rail (R20).
 .include $ROOT/ip/elver_dac.spice
 Vdd   vdd 0 {vdd}
 Vref  vref 0 {vline}
@@ -85,6 +87,8 @@ let vct_v = v(xdac.xvi.vct)
 let root_x1_mv = 1e3 * (v(xdac.root) - v(xdac.xvi.x1))
 let m2_margin_v = @m.xdac.xvi.xn2.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.xvi.xn2.msky130_fd_pr__nfet_01v8[vdsat]
 let vg_v = v(xdac.vg)
-print root_v x1_v vct_v root_x1_mv m2_margin_v vg_v
+let vg_room_mv = 1e3 * (v(vdd) - v(xdac.vg))
+let mirror_ratio_err_pct = 100 * (@m.xdac.xvi.xn2.msky130_fd_pr__nfet_01v8[id] / @m.xdac.xvi.xn1.msky130_fd_pr__nfet_01v8[id] - 1)
+print root_v x1_v vct_v root_x1_mv m2_margin_v vg_v vg_room_mv mirror_ratio_err_pct
 .endc
 .end

@@ -209,10 +209,18 @@ def biasloop(d):
     (benches/biasloop.sp): for loop L the deck writes biasloop_L_v.dat (1 V injected: V(y))
     and biasloop_L_i.dat (1 A injected: the current through the probe source). For the beta
     multiplier, beta_loop_gain is its positive return ratio -T at the lowest frequency (the
-    self-biased point holds only below one) and beta_loop_gain_max the largest |T| of the sweep."""
-    figs = []
+    self-biased point holds only below one) and beta_loop_gain_max the largest |T| of the sweep.
+    A negative loop whose gain at the lowest frequency is below one and within 3 degrees of real
+    (its driver at a rail) has no margin to print: its gain is printed, loops_without_gain counts it, and pm_deg
+    is left out, so that the row that reads pm_deg is not measured there."""
+    import math
+    figs, without_gain = [], 0
     for loop in BIAS_LOOPS:
         f, t = _bias_loop_gain(d, loop)
+        if 0 < t[0].real <= 1 and abs(t[0].imag) <= 0.05 * abs(t[0]):
+            figs.append((f"gain_{loop}_db", 20 * math.log10(abs(t[0]))))
+            without_gain += 1
+            continue
         try:
             pm, fc, gain = phase_margin(f, t)
         except MeasureError as e:
@@ -221,8 +229,10 @@ def biasloop(d):
     f, t = _bias_loop_gain(d, BETA_LOOP)
     if abs(t[0].imag) > 0.01 * abs(t[0]) or t[0].real >= 0:
         raise MeasureError(f"beta multiplier: the loop gain at {f[0]:.3g} Hz is {t[0]:.3g}: not a positive loop")
-    beta = [("beta_loop_gain", -t[0].real), ("beta_loop_gain_max", max(abs(x) for x in t))]
-    return figs + beta + [("pm_deg", min(v for n, v in figs if n.startswith("pm_")))]
+    figs += [("beta_loop_gain", -t[0].real), ("beta_loop_gain_max", max(abs(x) for x in t))]
+    if without_gain:
+        return figs + [("loops_without_gain", without_gain)]
+    return figs + [("pm_deg", min(v for n, v in figs if n.startswith("pm_")))]
 
 
 def psrr(d):

@@ -361,6 +361,52 @@ def test_post_bufloop_refuses_a_missing_code(tmp_path):
         post.bufloop(_bufloop_dir(tmp_path, poles))
 
 
+def _biasloop_dir(tmp_path, gains, r=0.1):
+    # the five negative bias loops, each T = A / ((1 + jf/1k)(1 + jf/1M)) with its own A, and
+    # the beta multiplier as T = -0.44, written as the two injections (see _bufloop_dir)
+    with open(os.path.join(CASES, "gmin_ok.log")) as f:
+        (tmp_path / "run.log").write_text(f.read())
+    f = [10 ** (1 + k / 200) for k in range(1401)]
+    loops = dict(gains)
+    loops["bp"] = None
+    for loop, a in loops.items():
+        ts = [-0.44 + 0j] * len(f) if a is None else _two_pole(f, a, 1e3, 1e6)
+        rv, ri = [], []
+        for x, t in zip(f, ts):
+            tv, ti = (1 + t) * (1 + r) - 1, (1 + t) * (1 + 1 / r) - 1
+            vy, iv = -1 / (1 + tv), -ti / (1 + ti)
+            rv.append(f"{x:.9e} {vy.real:.15e} {vy.imag:.15e}")
+            ri.append(f"{x:.9e} {iv.real:.15e} {iv.imag:.15e}")
+        (tmp_path / f"biasloop_{loop}_v.dat").write_text("\n".join(rv) + "\n")
+        (tmp_path / f"biasloop_{loop}_i.dat").write_text("\n".join(ri) + "\n")
+    return str(tmp_path)
+
+
+def test_post_biasloop_takes_the_worst_loop(tmp_path):
+    # the vg loop carries the two-pole loop of test_phase_margin_of_a_known_two_pole_loop
+    # (A = 1000: 51.91 deg); A = 100 crosses lower, at 99.5 kHz with 84.89 deg (by hand:
+    # 1e4 = (1 + x^2)(1 + x^2 / 1e6), x = f / 1 kHz = 99.50; 180 - atan(99.50) - atan(0.0995))
+    figs = dict(post.biasloop(_biasloop_dir(tmp_path, {"vi": 100, "vg": 1000, "dr": 100, "ct": 100, "bc": 100})))
+    assert figs["pm_deg"] == pytest.approx(51.91, abs=0.1)
+    assert figs["pm_vi_deg"] == pytest.approx(84.89, abs=0.1)
+    assert figs["beta_loop_gain"] == pytest.approx(0.44, rel=1e-6)
+    assert "loops_without_gain" not in figs
+
+
+def test_post_biasloop_leaves_out_the_margin_of_a_loop_at_its_rail(tmp_path):
+    # the vg loop with a gain of 0.31 (-10.17 dB): no margin, and no pm_deg for the row
+    figs = dict(post.biasloop(_biasloop_dir(tmp_path, {"vi": 100, "vg": 0.31, "dr": 100, "ct": 100, "bc": 1000})))
+    assert "pm_deg" not in figs and "pm_vg_deg" not in figs
+    assert figs["gain_vg_db"] == pytest.approx(-10.17, abs=0.01)
+    assert figs["loops_without_gain"] == 1
+    assert figs["pm_bc_deg"] == pytest.approx(51.91, abs=0.1)
+
+
+def test_post_biasloop_refuses_a_positive_loop_where_a_negative_one_is(tmp_path):
+    with pytest.raises(MeasureError, match="loop dr"):
+        post.biasloop(_biasloop_dir(tmp_path, {"vi": 100, "vg": 100, "dr": -100, "ct": 100, "bc": 100}))
+
+
 def _startup_dir(tmp_path, final):
     with open(os.path.join(CASES, "gmin_ok.log")) as f:
         (tmp_path / "run.log").write_text(f.read())
