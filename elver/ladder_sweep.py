@@ -16,7 +16,8 @@ LSB = Iref / 256, at reltol 1e-6.
   gate      INL against vg at tt with an ideal 10 uA sink at root, for the product's switches
             (driven rail to rail) and the published form (each 2R split into two units whose
             gates swing between 0 and vg)
-  switches  INL against the switches' width at tt and at 125 C (slow and fast)
+  switches  INL against the MSB switches' width (the others halving with the bit down to a
+            quarter of it) at tt and at 125 C (slow and fast)
   drop      INL with 0 and +-1 mV between the lines against the drop from the lines to root
   corners   INL, DNL and vg at the five corners, with 0 and +-1 mV between the lines
   area      worst DNL over 30 fixed-seed mismatch samples (tt_mm) against unit area
@@ -49,7 +50,7 @@ VSET = 0.6
 SAMPLES = 30
 SEED = 1
 RATIO = 4 / 36  # the product's unit W/L
-PRODUCT = (4.0, 18.0, 2, 40.0)  # unit W, device L, devices in series, switch W
+PRODUCT = (4.0, 18.0, 2, 40.0)  # unit W, device L, devices in series, MSB switch W
 # root as elver_vi holds it at each temperature (transfer bench, root_min_v)
 ROOT_AT = {-40: 0.24, 27: 0.20, 125: 0.15}
 CORNERS = {  # name: (process, vdd, temp, resistor and capacitor section)
@@ -99,10 +100,15 @@ def _junctions(w):
     return f"ad={w * 0.29:.4g} as={w * 0.29:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g}"
 
 
+def switch_widths(wsw):
+    """Switch width of each bit: wsw at the MSB, halving with the bit down to a quarter of it."""
+    return {k: max(wsw / 4, wsw / 2 ** (7 - k)) for k in range(8)}
+
+
 def ladder_netlist(w, length, series, wsw, form="switch"):
-    """elver_ladder with units of `series` devices W x length; form 'units' is the published one."""
+    """elver_ladder with units of `series` devices W x length; form 'units' is the published one.
+    The MSB shunt is two series elements (R + R) in both forms."""
     dev = f"sky130_fd_pr__nfet_01v8 W={w:g} L={length:g} {_junctions(w)}"
-    sw = f"sky130_fd_pr__nfet_01v8 W={wsw:g} L=0.15 {_junctions(wsw)}"
 
     def unit(name, d, s, gate="vg"):
         nodes = [d] + [f"{name.lower()}_{i}" for i in range(1, series)] + [s]
@@ -111,14 +117,20 @@ def ladder_netlist(w, length, series, wsw, form="switch"):
     cell = "elver_ladder" if form == "switch" else "elver_ladder_units"
     out = [f".subckt {cell} vsum vdump root vg s7 s6 s5 s4 s3 s2 s1 s0 "
            "sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 vss"]
+    widths = switch_widths(wsw)
+    out += unit("U7c", "h7", "root") + unit("U7d", "h7", "root")
     for k in range(8):
-        nk = "root" if k == 7 else f"n{k}"
+        lower = "h7" if k == 7 else f"n{k}"
+        names = ["U7a", "U7b"] if k == 7 else [f"U{k}"]
         if form == "switch":
-            out += unit(f"U{k}", f"d{k}", nk)
+            sw = f"sky130_fd_pr__nfet_01v8 W={widths[k]:g} L=0.15 {_junctions(widths[k])}"
+            for name in names:
+                out += unit(name, f"d{k}", lower)
             out += [f"XS{k} vsum s{k} d{k} vss {sw}", f"XSB{k} vdump sb{k} d{k} vss {sw}"]
         else:
             # published form: the 2R leg is two units, gates switched between 0 and vg
-            out += unit(f"U{k}s", "vsum", nk, f"s{k}") + unit(f"U{k}d", "vdump", nk, f"sb{k}")
+            for name in names:
+                out += unit(f"{name}s", "vsum", lower, f"s{k}") + unit(f"{name}d", "vdump", lower, f"sb{k}")
     for k in range(1, 8):
         nk = "root" if k == 7 else f"n{k}"
         out += unit(f"R{k}a", f"n{k - 1}", nk) + unit(f"R{k}b", f"n{k - 1}", nk)
@@ -288,7 +300,7 @@ def gate(workdir, pool):
 
 
 def switches(workdir, pool):
-    """INL against the switches' width at tt and both hot corners (Ron against leakage)."""
+    """INL against the MSB switches' width at tt and both hot corners (Ron against leakage)."""
     jobs = [(c, w) for w in SWITCH_WIDTHS for c in ("tt_1v8_27", "ss_1v7_125", "ff_1v9_125")]
 
     def one(job):

@@ -1,11 +1,20 @@
 .subckt elver_ladder vsum vdump root vg s7 s6 s5 s4 s3 s2 s1 s0 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 vss
 
-* SHUNT UNITS (2R), ONE PER BIT
+* SHUNT UNITS (2R)
 * W/L 4/36 as two L=18 devices in series: pinch-off 0.2 V or more above the lines at
 * ss_1v7_m40 with vg under vdd - 0.1 V at ss_1v7_125 (make ladder-sweep); W=4 and L=18 sit
 * inside the kit's W 3-5 um and L 8-20 um bins; 144 um2 a unit for the mismatch run
-XU7a d7 vg u7 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU7b u7 vg root vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the MSB shunt is R + R (four units), so that no unit takes the whole drop to root: a single
+* unit there conducted 0.1 to 0.2 % less than superposition gives at the fast corners (velocity
+* saturation), 0.27 LSB of DNL at code 128 at ff_1v9_m40
+XU7a1 d7 vg u7a vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU7a2 u7a vg h7 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU7b1 d7 vg u7b vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU7b2 u7b vg h7 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU7c1 h7 vg u7c vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU7c2 u7c vg root vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU7d1 h7 vg u7d vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU7d2 u7d vg root vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU6a d6 vg u6 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU6b u6 vg n6 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU5a d5 vg u5 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -57,22 +66,23 @@ XTa vdump vg t0 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=
 XTb t0 vg n0 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * BRANCH SWITCHES, RAIL TO RAIL FROM ELVER_DRV
-* W=40: Ron about 30 Ohm at vdd 1.8 V, 0.05 % of the MSB unit; wider ones lose the INL at
-* 125 C to junction leakage (make ladder-sweep)
+* W=40 at the MSB (Ron about 30 Ohm at vdd 1.8 V, 0.05 % of its shunt), halving with the bit
+* down to W=10: a pair's junction leakage at dk (0.4 nA a W=40 switch at ff_1v9_125) and its
+* drop then scale with the bit's current, where equal pairs added the same error to every bit
 XS7  vsum  s7  d7 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XSB7 vdump sb7 d7 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XS6  vsum  s6  d6 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XSB6 vdump sb6 d6 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XS5  vsum  s5  d5 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XSB5 vdump sb5 d5 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XS4  vsum  s4  d4 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XSB4 vdump sb4 d4 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XS3  vsum  s3  d3 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XSB3 vdump sb3 d3 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XS2  vsum  s2  d2 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XSB2 vdump sb2 d2 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XS1  vsum  s1  d1 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XSB1 vdump sb1 d1 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XS0  vsum  s0  d0 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XSB0 vdump sb0 d0 vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XS6  vsum  s6  d6 vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XSB6 vdump sb6 d6 vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XS5  vsum  s5  d5 vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSB5 vdump sb5 d5 vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XS4  vsum  s4  d4 vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSB4 vdump sb4 d4 vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XS3  vsum  s3  d3 vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSB3 vdump sb3 d3 vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XS2  vsum  s2  d2 vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSB2 vdump sb2 d2 vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XS1  vsum  s1  d1 vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSB1 vdump sb1 d1 vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XS0  vsum  s0  d0 vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSB0 vdump sb0 d0 vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends elver_ladder

@@ -35,8 +35,9 @@ TRACK = 1.5
 TRACK_PITCH = 2.0
 Y_CHANNEL = Y_RING + TAP + 1.0
 
-# SWITCHES (W=40 as four W=10 L=0.15 fingers a switch)
+# SWITCHES (fingers of W=10 L=0.15: four a switch at the MSB, two at bit 6, one below)
 FINGER = 10.0
+FINGERS = {7: 4, 6: 2, 5: 1, 4: 1, 3: 1, 2: 1, 1: 1, 0: 1}
 GATE = 0.15
 SD_SWITCH = 0.45
 SWITCH_PITCH = 12.0
@@ -90,19 +91,20 @@ class Drawing:
 
 def placement():
     """Columns left to right: (name, top net, bottom net) of each unit; the a device sits above the b device."""
-    units = {"U7": ("d7", "root")}
+    units = {"U7a": ("d7", "h7"), "U7b": ("d7", "h7"), "U7c": ("h7", "root"), "U7d": ("h7", "root")}
     for k in range(7):
         units[f"U{k}"] = (f"d{k}", f"n{k}")
     units["T"] = ("vdump", "n0")
-    # the MSB shunt at the centre, the other single units beside it, alternating sides
-    # series pairs mirrored about the centre, so that each pair's centroid is the array's
-    order = {0: "U7", -1: "U6", 1: "U5", -2: "U4", 2: "U3", -3: "U2", 3: "U1", -4: "U0", 4: "T"}
+    # the MSB shunt's two series elements mirrored about the centre, the single units beside
+    # them, alternating sides, and the series pairs mirrored outside those
+    order = {-1: "U7a", 1: "U7b", -2: "U7c", 2: "U7d", -3: "U6", 3: "U5", -4: "U4", 4: "U3",
+             -5: "U2", 5: "U1", -6: "U0", 6: "T"}
     for k in range(7, 0, -1):
         lower = "root" if k == 7 else f"n{k}"
         units[f"R{k}a"] = units[f"R{k}b"] = (f"n{k - 1}", lower)
-        order[-(12 - k)], order[12 - k] = f"R{k}a", f"R{k}b"
-    order[-12] = order[12] = "dummy"
-    return [(order[p], *units.get(order[p], ("vss", "vss"))) for p in range(-12, 13)]
+        order[-(14 - k)], order[14 - k] = f"R{k}a", f"R{k}b"
+    order[-14] = order[14] = "dummy"
+    return [(order[p], *units.get(order[p], ("vss", "vss"))) for p in sorted(order)]
 
 
 def draw(drawing):
@@ -159,19 +161,19 @@ def draw(drawing):
 
     # SWITCHES
     nets = [f"d{k}" for k in range(8)]
-    lower_nets = ["vdump", "root"] + [f"n{k}" for k in range(7)]
+    lower_nets = ["vdump", "root", "h7"] + [f"n{k}" for k in range(7)]
     track_y = {net: Y_CHANNEL + i * TRACK_PITCH for i, net in enumerate(lower_nets + nets)}
     y_switch = Y_CHANNEL + len(track_y) * TRACK_PITCH + 2.0
     bits = [0, 2, 4, 6, 7, 5, 3, 1]  # in the order of their shunt units
     span = len(bits) * SWITCH_PITCH
     first = right / 2 - span / 2 + 2.5
-    stub = {net: (x0, x1) for net, x0, x1, _ in risers if net in nets}
+    stubs = [(x0, x1) for net, x0, x1, _ in risers if net in nets]
     for i, k in enumerate(bits):
         bx = first + i * SWITCH_PITCH
-        x = stub_free(bx - 1.8, bx - 0.8, stub.values())
-        switch_pair(drawing, k, bx, y_switch)
+        x = stub_free(bx - 1.8, bx - 0.8, stubs)
+        last_d = switch_pair(drawing, k, bx, y_switch)
         drawing.box("met2", x[0], track_y[f"d{k}"], x[1], y_switch + FINGER / 2 + 0.35)
-        drawing.box("met2", x[0], y_switch + FINGER / 2 - 0.35, bx + 7 * 0.6 + 0.385, y_switch + FINGER / 2 + 0.35)  # joins the d strips
+        drawing.box("met2", x[0], y_switch + FINGER / 2 - 0.35, last_d, y_switch + FINGER / 2 + 0.35)  # joins the d strips
         risers.append((f"d{k}", x[0], x[1], None))
 
     # LINES over the switches, in met3
@@ -234,13 +236,15 @@ def stub_free(x0, x1, stubs):
 
 
 def switch_pair(drawing, k, bx, ys):
-    """XS and XSB of bit k in one diffusion: vsum s d sb vdump sb d s vsum s d sb vdump sb d s vsum."""
+    """XS and XSB of bit k in one diffusion, FINGERS[k] fingers each: vsum s d sb vdump sb d s vsum ...
+    Returns the right edge of the last d strip's met1."""
     top = ys + FINGER
     mid = ys + FINGER / 2
-    width = 9 * SD_SWITCH + 8 * GATE
+    stripes = 2 * FINGERS[k] + 1
+    width = stripes * SD_SWITCH + (stripes - 1) * GATE
     drawing.box("diff", bx, ys, bx + width, top)
     drawing.box("nsdm", bx - 0.125, ys - 0.125, bx + width + 0.125, top + 0.125)
-    roles = ["vsum", "d", "vdump", "d", "vsum", "d", "vdump", "d", "vsum"]
+    roles = [("vsum", "d", "vdump", "d")[i % 4] for i in range(stripes)]
     for i, role in enumerate(roles):
         x = bx + i * (SD_SWITCH + GATE)
         drawing.cuts("licon", x, ys, x + SD_SWITCH, top, 0.14, 0.06)
@@ -250,6 +254,7 @@ def switch_pair(drawing, k, bx, ys):
         drawing.box("met1", cx - 0.16, ys + 0.075, cx + 0.16, top - 0.075)
         if role == "d":
             drawing.cuts("via", cx - 0.16, mid - 0.35, cx + 0.16, mid + 0.35, 0.085, 0.085)
+            last_d = cx + 0.16
         else:
             y0, y1 = (mid + 0.6, top - 0.075) if role == "vsum" else (ys + 0.075, mid - 0.6)
             drawing.box("met2", cx - 0.16, y0, cx + 0.16, y1)
@@ -258,7 +263,7 @@ def switch_pair(drawing, k, bx, ys):
                 drawing.box("via", cx - 0.075, yv, cx + 0.075, yv + 0.15)
                 if yv + 0.4 + 0.2 + 0.085 <= y1:
                     drawing.box("via2", cx - 0.1, yv + 0.4, cx + 0.1, yv + 0.6)
-    gates = ["s", "sb", "sb", "s", "s", "sb", "sb", "s"]
+    gates = ["s" if "vsum" in roles[j:j + 2] else "sb" for j in range(stripes - 1)]
     for j, gate in enumerate(gates):
         x = bx + SD_SWITCH + j * (SD_SWITCH + GATE)
         if gate == "s":
@@ -275,6 +280,7 @@ def switch_pair(drawing, k, bx, ys):
         drawing.cuts("mcon", bx + width + 0.2, y0, bx + width + 1.2, y0 + 0.33)
         drawing.box("met1", bx + width + 0.15, y0 - 0.05, bx + width + 1.25, y0 + 0.38)
         drawing.label("met1", f"{gate}{k}", bx + width + 0.7, y0 + 0.165)
+    return last_d
 
 
 def picture(cell, path):
