@@ -2,6 +2,7 @@
 
     python3 -m elver.ladder_sweep --L 4      one unit length (um) at the product's W/L
     python3 -m elver.ladder_sweep --all      lengths, gate drive, drop, corners and area
+    python3 -m elver.ladder_sweep --part corners --jobs 3    one part, its csv only
 
 Plain ngspice on the combined SKY130 library with the corner's resistor and capacitor
 sections, as the benches load them. The ladder is the product's topology with its units
@@ -34,6 +35,7 @@ import re
 import subprocess
 import sys
 import shutil
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -203,8 +205,20 @@ def load(path, ncols, nrows=None):
     return rows
 
 
+_IREF_LOCK = threading.Lock()
+_IREF = {}
+
+
 def iref(corner, workdir):
-    """0.6 V over the Rset string of elver_rnet (three res_high_po W=2.85 L=175) at the corner."""
+    """0.6 V over the Rset string of elver_rnet (three res_high_po W=2.85 L=175) at the corner.
+    One run a corner and work folder: parallel points of one corner would share its deck's name."""
+    with _IREF_LOCK:
+        if (corner, str(workdir)) not in _IREF:
+            _IREF[corner, str(workdir)] = _iref(corner, workdir)
+        return _IREF[corner, str(workdir)]
+
+
+def _iref(corner, workdir):
     r = "sky130_fd_pr__res_high_po W=2.85 L=175"
     deck = (f"* Iref at {corner}\n{header(corner)}Vset rs 0 {VSET}\nX1 rs a 0 {r}\nX2 a b 0 {r}\n"
             f"X3 b 0 0 {r}\n.control\nset num_threads=1\nop\nprint -i(Vset)\n.endc\n.end\n")
@@ -353,6 +367,10 @@ def area(workdir, pool):
     return list(pool.map(one, AREAS))
 
 
+PARTS = {"lengths": lambda workdir, pool: lengths(LENGTHS, workdir, pool), "gate": gate,
+         "switches": switches, "drop": drop, "corners": corners, "area": area}
+
+
 # OUTPUT
 
 def write_csv(name, rows):
@@ -409,15 +427,19 @@ def main(argv=None):
     g = ap.add_mutually_exclusive_group(required=True)
     g.add_argument("--L", type=float, help="one unit length in um")
     g.add_argument("--all", action="store_true", help="the whole sweep and its plot")
+    g.add_argument("--part", choices=list(PARTS), help="one part of the sweep, without the plot")
+    ap.add_argument("--jobs", type=int, default=4, help="simulations at once (default 4)")
     args = ap.parse_args(argv)
     check_product()
     workdir = OUT_DIR / "runs"
     if workdir.exists():
         shutil.rmtree(workdir)
     workdir.mkdir(parents=True)
-    with ThreadPoolExecutor(max(1, min(4, os.cpu_count() or 1))) as pool:
+    with ThreadPoolExecutor(max(1, min(args.jobs, os.cpu_count() or 1))) as pool:
         try:
-            if args.L:
+            if args.part:
+                parts = {args.part: PARTS[args.part](workdir, pool)}
+            elif args.L:
                 rows = lengths([args.L], workdir, pool)
                 write_csv(f"length_{args.L:g}", rows)
                 for r in rows:
@@ -425,10 +447,8 @@ def main(argv=None):
                           f"W = {r['W']:g} um, {r['corner']}: root {r['root']} V, vg {r['vg']:.3f} V, "
                           f"INL {r['inl']:.3f} LSB, DNL {r['dnl']:.3f} LSB")
                 return 0
-            parts = {"lengths": lengths(LENGTHS, workdir, pool), "gate": gate(workdir, pool),
-                     "switches": switches(workdir, pool),
-                     "drop": drop(workdir, pool), "corners": corners(workdir, pool),
-                     "area": area(workdir, pool)}
+            else:
+                parts = {name: part(workdir, pool) for name, part in PARTS.items()}
         except SweepError as e:
             print(f"ladder-sweep: {e}", file=sys.stderr)
             return 1
@@ -438,6 +458,9 @@ def main(argv=None):
         for r in rows:
             print("  " + ", ".join(f"{k} {v:.4g}" if isinstance(v, float) else f"{k} {v}"
                                    for k, v in r.items() if k != "inl_curve"))
+    if args.part:
+        print(f"wrote {OUT_DIR}/{args.part}.csv")
+        return 0
     plot(parts)
     print(f"wrote {OUT_DIR}/*.csv and {PLOT.relative_to(ROOT_DIR)}")
     return 0
