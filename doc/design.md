@@ -28,11 +28,13 @@ netlist, so its own wiring no longer appears as a wire load.
 ## Ladder
 
 The region, unit length, gate drive, switches, line offset and area are argued in
-`ladder.md` from `make ladder-sweep`. In short: 23 units of two nfet_01v8 W=4 L=18 in
+`ladder.md` from `make ladder-sweep`. In short: 26 units of two nfet_01v8 W=4 L=18 in
 series (W/L 4/36, 144 um2), all gates on vg and bodies on vss, pinch-off above the lines at
-every corner; switches nfet_01v8 W=40 L=0.15 between each shunt's drain and the lines,
-driven rail to rail. The termination carries Iref / 256 and has no switch. Junction areas
-assume no shared diffusion (ad = as = W x 0.29 um).
+every corner. The MSB shunt is two series elements (R + R, four units), so that no unit takes
+the whole drop to root (design review R22). Switches nfet_01v8 L=0.15 between each shunt's
+drain and the lines, driven rail to rail, are W=40 at the MSB and halve with the bit down to
+W=10, so that their leakage at 125 C scales with the bit. The termination carries Iref / 256
+and has no switch. Junction areas assume no shared diffusion (ad = as = W x 0.29 um).
 
 ## Switch drivers
 
@@ -46,7 +48,7 @@ at once through bn and sb falls only once sd has risen. When b falls, sb rises a
 falls only once sbd has risen. Each NAND output can be low only while the other output,
 delayed, is high, so both gates are never low together: the pair makes before it breaks
 (design review R2). The driver bench measures the overlap at every crossing of every bit,
-with the ladder's W=40 switches as the load.
+with the ladder's switches as the load.
 
 ## Resistor network
 

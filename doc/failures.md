@@ -286,3 +286,40 @@ vdd, as the startup bench does; the settling bench takes its code-255 operating 
 (it converges); and the model bench reads its static codes from a quasi-static staircase,
 as the transfer bench does. The transfer bench's own operating point at code 0 and the AC
 benches' (bufloop, biasloop, psrr, noise) converge at every corner (the whole run).
+
+## 15. Systematic DNL at the fast corners (design review R22)
+
+- Seen: `signoff sim signoff/elver.toml transfer --samples 0` on the third cut: DNL 0.335 LSB
+  at ff_1v9_125 and 0.268 LSB at ff_1v9_m40, both at code 128, against 0.088 LSB at tt; the
+  worst of the 30 mismatch samples at ff_1v9_125 was 0.46 LSB (limit 0.5, binding at tt). The
+  ladder alone on its schematic (development decks: lines held at 0.5 V, root at the corner's
+  vct, each corner's Iref, reltol 1e-6) read 0.400 and 0.288 LSB, so neither the buffer nor
+  the line offset made it.
+- Cause, from the same decks with one mechanism removed at a time:
+  1. The MSB shunt was the only unit across the whole drop from the lines to root. One unit
+     across it conducts 0.19 % (ff_1v9_m40) and 0.12 % (ff_1v9_125) less than two units
+     across its two halves (0.04 % at tt), and with the vsat of the units' model bin raised a
+     hundredfold the difference fell to 0.10 % and 0.001 %: mostly velocity saturation. The
+     units alone (ideal switches, no junctions) gave 0.268 LSB at ff_1v9_m40 and 0.180 LSB at
+     ff_1v9_125, with the MSB 0.07 to 0.10 % light.
+  2. Junction leakage at 125 C. Each W=40 switch leaked about 0.4 nA from its diffusion at
+     dk, drawn from whichever line its bit was on, so every bit gained the same current
+     whatever its weight. At ff_1v9_125 the switches' junctions added 0.12 LSB and the units'
+     own 0.07 LSB.
+  3. Not the cause: Ron (0.03 LSB at ff_1v9_125), the termination without a switch (a matched
+     always-on switch there moved the DNL by 0.001 LSB), and the drawn ladder's wiring (the
+     DAC on it read less than the schematic ladder alone).
+- Fix: the MSB shunt as two series elements (R + R, four units), so that no unit takes more
+  than half the drop, and the switches halving with the bit from W=40 at the MSB to W=10 at
+  bits 5 to 0, so that a pair's leakage and drop scale with its bit's current. The switches
+  alone left 0.27 LSB at both fast corners; the split alone left 0.23 LSB at ff_1v9_125 and
+  0.21 LSB at ss_1v7_125. The ladder's own sign-off still passes (`signoff run
+  signoff/ladder.toml`), with the strap fault moved to the MSB shunt's four units. Figures
+  before and after are in the ladder note ("The ladder: what changed from the published
+  circuit, and why"), section "The MSB shunt and the switches".
+- Left: the units' own junctions still leak at 125 C, about 0.07 LSB of the drawn ladder's
+  0.127 LSB at ff_1v9_125 (its RC netlist alone, with and without them). The three added units
+  slow the full-scale rise, already an open item: from 11.47 to 12.37 us at ss_1v7_125 and
+  from 10.16 to 10.94 us at tt (`signoff sim ... settling`, drawn ladder). On the schematic
+  ladder the split alone gave 12.29 us against 11.43 us at ss_1v7_125, and the halved
+  switches changed nothing there.
