@@ -2,6 +2,7 @@
 
     python3 -m elver.ladder_sweep --L 4      one unit length (um) at the product's W/L
     python3 -m elver.ladder_sweep --all      lengths, gate drive, drop, corners and area
+    python3 -m elver.ladder_sweep --part corners --jobs 3    one part, its csv only
 
 Plain ngspice on the combined SKY130 library with the corner's resistor and capacitor
 sections, as the benches load them. The ladder is the product's topology with its units
@@ -16,7 +17,8 @@ LSB = Iref / 256, at reltol 1e-6.
   gate      INL against vg at tt with an ideal 10 uA sink at root, for the product's switches
             (driven rail to rail) and the published form (each 2R split into two units whose
             gates swing between 0 and vg)
-  switches  INL against the switches' width at tt and at 125 C (slow and fast)
+  switches  INL against the MSB switches' width (the others halving with the bit down to a
+            quarter of it) at tt and at 125 C (slow and fast)
   drop      INL with 0 and +-1 mV between the lines against the drop from the lines to root
   corners   INL, DNL and vg at the five corners, with 0 and +-1 mV between the lines
   area      worst DNL over 30 fixed-seed mismatch samples (tt_mm) against unit area
@@ -33,6 +35,7 @@ import re
 import subprocess
 import sys
 import shutil
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -49,7 +52,7 @@ VSET = 0.6
 SAMPLES = 30
 SEED = 1
 RATIO = 4 / 36  # the product's unit W/L
-PRODUCT = (4.0, 18.0, 2, 40.0)  # unit W, device L, devices in series, switch W
+PRODUCT = (4.0, 18.0, 2, 40.0)  # unit W, device L, devices in series, MSB switch W
 # root as elver_vi holds it at each temperature (transfer bench, root_min_v)
 ROOT_AT = {-40: 0.24, 27: 0.20, 125: 0.15}
 CORNERS = {  # name: (process, vdd, temp, resistor and capacitor section)
@@ -99,10 +102,15 @@ def _junctions(w):
     return f"ad={w * 0.29:.4g} as={w * 0.29:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g}"
 
 
+def switch_widths(wsw):
+    """Switch width of each bit: wsw at the MSB, halving with the bit down to a quarter of it."""
+    return {k: max(wsw / 4, wsw / 2 ** (7 - k)) for k in range(8)}
+
+
 def ladder_netlist(w, length, series, wsw, form="switch"):
-    """elver_ladder with units of `series` devices W x length; form 'units' is the published one."""
+    """elver_ladder with units of `series` devices W x length; form 'units' is the published one.
+    The MSB shunt is two series elements (R + R) in both forms."""
     dev = f"sky130_fd_pr__nfet_01v8 W={w:g} L={length:g} {_junctions(w)}"
-    sw = f"sky130_fd_pr__nfet_01v8 W={wsw:g} L=0.15 {_junctions(wsw)}"
 
     def unit(name, d, s, gate="vg"):
         nodes = [d] + [f"{name.lower()}_{i}" for i in range(1, series)] + [s]
@@ -111,14 +119,20 @@ def ladder_netlist(w, length, series, wsw, form="switch"):
     cell = "elver_ladder" if form == "switch" else "elver_ladder_units"
     out = [f".subckt {cell} vsum vdump root vg s7 s6 s5 s4 s3 s2 s1 s0 "
            "sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 vss"]
+    widths = switch_widths(wsw)
+    out += unit("U7c", "h7", "root") + unit("U7d", "h7", "root")
     for k in range(8):
-        nk = "root" if k == 7 else f"n{k}"
+        lower = "h7" if k == 7 else f"n{k}"
+        names = ["U7a", "U7b"] if k == 7 else [f"U{k}"]
         if form == "switch":
-            out += unit(f"U{k}", f"d{k}", nk)
+            sw = f"sky130_fd_pr__nfet_01v8 W={widths[k]:g} L=0.15 {_junctions(widths[k])}"
+            for name in names:
+                out += unit(name, f"d{k}", lower)
             out += [f"XS{k} vsum s{k} d{k} vss {sw}", f"XSB{k} vdump sb{k} d{k} vss {sw}"]
         else:
             # published form: the 2R leg is two units, gates switched between 0 and vg
-            out += unit(f"U{k}s", "vsum", nk, f"s{k}") + unit(f"U{k}d", "vdump", nk, f"sb{k}")
+            for name in names:
+                out += unit(f"{name}s", "vsum", lower, f"s{k}") + unit(f"{name}d", "vdump", lower, f"sb{k}")
     for k in range(1, 8):
         nk = "root" if k == 7 else f"n{k}"
         out += unit(f"R{k}a", f"n{k - 1}", nk) + unit(f"R{k}b", f"n{k - 1}", nk)
@@ -191,8 +205,20 @@ def load(path, ncols, nrows=None):
     return rows
 
 
+_IREF_LOCK = threading.Lock()
+_IREF = {}
+
+
 def iref(corner, workdir):
-    """0.6 V over the Rset string of elver_rnet (three res_high_po W=2.85 L=175) at the corner."""
+    """0.6 V over the Rset string of elver_rnet (three res_high_po W=2.85 L=175) at the corner.
+    One run a corner and work folder: parallel points of one corner would share its deck's name."""
+    with _IREF_LOCK:
+        if (corner, str(workdir)) not in _IREF:
+            _IREF[corner, str(workdir)] = _iref(corner, workdir)
+        return _IREF[corner, str(workdir)]
+
+
+def _iref(corner, workdir):
     r = "sky130_fd_pr__res_high_po W=2.85 L=175"
     deck = (f"* Iref at {corner}\n{header(corner)}Vset rs 0 {VSET}\nX1 rs a 0 {r}\nX2 a b 0 {r}\n"
             f"X3 b 0 0 {r}\n.control\nset num_threads=1\nop\nprint -i(Vset)\n.endc\n.end\n")
@@ -288,7 +314,7 @@ def gate(workdir, pool):
 
 
 def switches(workdir, pool):
-    """INL against the switches' width at tt and both hot corners (Ron against leakage)."""
+    """INL against the MSB switches' width at tt and both hot corners (Ron against leakage)."""
     jobs = [(c, w) for w in SWITCH_WIDTHS for c in ("tt_1v8_27", "ss_1v7_125", "ff_1v9_125")]
 
     def one(job):
@@ -339,6 +365,10 @@ def area(workdir, pool):
         return {"W": w, "L_unit": length * series, "area_um2": w * length * series, "vg": vg,
                 "dnl_max": max(worst), "dnl_mean": mean, "dnl_sigma": sd}
     return list(pool.map(one, AREAS))
+
+
+PARTS = {"lengths": lambda workdir, pool: lengths(LENGTHS, workdir, pool), "gate": gate,
+         "switches": switches, "drop": drop, "corners": corners, "area": area}
 
 
 # OUTPUT
@@ -397,15 +427,19 @@ def main(argv=None):
     g = ap.add_mutually_exclusive_group(required=True)
     g.add_argument("--L", type=float, help="one unit length in um")
     g.add_argument("--all", action="store_true", help="the whole sweep and its plot")
+    g.add_argument("--part", choices=list(PARTS), help="one part of the sweep, without the plot")
+    ap.add_argument("--jobs", type=int, default=4, help="simulations at once (default 4)")
     args = ap.parse_args(argv)
     check_product()
     workdir = OUT_DIR / "runs"
     if workdir.exists():
         shutil.rmtree(workdir)
     workdir.mkdir(parents=True)
-    with ThreadPoolExecutor(max(1, min(4, os.cpu_count() or 1))) as pool:
+    with ThreadPoolExecutor(max(1, min(args.jobs, os.cpu_count() or 1))) as pool:
         try:
-            if args.L:
+            if args.part:
+                parts = {args.part: PARTS[args.part](workdir, pool)}
+            elif args.L:
                 rows = lengths([args.L], workdir, pool)
                 write_csv(f"length_{args.L:g}", rows)
                 for r in rows:
@@ -413,10 +447,8 @@ def main(argv=None):
                           f"W = {r['W']:g} um, {r['corner']}: root {r['root']} V, vg {r['vg']:.3f} V, "
                           f"INL {r['inl']:.3f} LSB, DNL {r['dnl']:.3f} LSB")
                 return 0
-            parts = {"lengths": lengths(LENGTHS, workdir, pool), "gate": gate(workdir, pool),
-                     "switches": switches(workdir, pool),
-                     "drop": drop(workdir, pool), "corners": corners(workdir, pool),
-                     "area": area(workdir, pool)}
+            else:
+                parts = {name: part(workdir, pool) for name, part in PARTS.items()}
         except SweepError as e:
             print(f"ladder-sweep: {e}", file=sys.stderr)
             return 1
@@ -426,6 +458,9 @@ def main(argv=None):
         for r in rows:
             print("  " + ", ".join(f"{k} {v:.4g}" if isinstance(v, float) else f"{k} {v}"
                                    for k, v in r.items() if k != "inl_curve"))
+    if args.part:
+        print(f"wrote {OUT_DIR}/{args.part}.csv")
+        return 0
     plot(parts)
     print(f"wrote {OUT_DIR}/*.csv and {PLOT.relative_to(ROOT_DIR)}")
     return 0
