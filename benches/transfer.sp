@@ -45,7 +45,7 @@ Cload out 0 50p
 * at vline and drain high is saturated, so its VDSAT is the pinch-off VP less vline
 Evgr vgr 0 xdac.vg 0 1
 Vrd rd 0 1.0
-XMR rd vgr vline 0 sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR rd vgr vline 0 sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
 * the buffer's output devices (R5): VDS and VDSAT of XPO and XNO, for their saturation margins
 .save v(out) v(xdac.root) v(xdac.vsum) v(vline) v(xdac.vg)
 .save @m.xdac.xbuf.xpo.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdac.xbuf.xpo.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdac.xbuf.xno.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdac.xbuf.xno.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xmr.msky130_fd_pr__nfet_01v8[vdsat] @m.xdac.xvi.xn2.msky130_fd_pr__nfet_01v8[vds] @m.xdac.xvi.xn2.msky130_fd_pr__nfet_01v8[vdsat]

@@ -33,7 +33,7 @@ CORNERS = {
 }
 STEP = 100e-6
 SPAN = 40e-6
-UNIT = "W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+UNIT = "W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58"
 
 
 def header(corner):

@@ -51,8 +51,8 @@ VLINE = 0.5
 VSET = 0.6
 SAMPLES = 30
 SEED = 1
-RATIO = 4 / 36  # the product's unit W/L
-PRODUCT = (4.0, 18.0, 2, 40.0)  # unit W, device L, devices in series, MSB switch W
+RATIO = 4.5 / 36  # the product's unit W/L
+PRODUCT = (4.5, 18.0, 2, 40.0)  # unit W, device L, devices in series, MSB switch W
 # root as elver_vi holds it at each temperature (transfer bench, root_min_v)
 ROOT_AT = {-40: 0.24, 27: 0.20, 125: 0.15}
 CORNERS = {  # name: (process, vdd, temp, resistor and capacitor section)

@@ -1,69 +1,70 @@
 .subckt elver_ladder vsum vdump root vg s7 s6 s5 s4 s3 s2 s1 s0 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 vss
 
 * SHUNT UNITS (2R)
-* W/L 4/36 as two L=18 devices in series: pinch-off 0.2 V or more above the lines at
-* ss_1v7_m40 with vg under vdd - 0.1 V at ss_1v7_125 (make ladder-sweep); W=4 and L=18 sit
-* inside the kit's W 3-5 um and L 8-20 um bins; 144 um2 a unit for the mismatch run
+* W/L 4.5/36 as two L=18 devices in series: pinch-off 0.18 V or more above the lines at
+* ss_1v7_m40, and vg some 190 mV under vdd at ss_1v7_125, where the vg loop keeps its gain
+* (4/36 left it 105 mV and 6 dB); W=4.5 and L=18 sit inside the kit's W 3-5 um and L 8-20 um
+* bins; 162 um2 a unit for the mismatch run (make ladder-sweep)
 * the MSB shunt is R + R (four units), so that no unit takes the whole drop to root: a single
 * unit there conducted 0.1 to 0.2 % less than superposition gives at the fast corners (velocity
 * saturation), 0.27 LSB of DNL at code 128 at ff_1v9_m40
-XU7a1 d7 vg u7a vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU7a2 u7a vg h7 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU7b1 d7 vg u7b vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU7b2 u7b vg h7 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU7c1 h7 vg u7c vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU7c2 u7c vg root vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU7d1 h7 vg u7d vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU7d2 u7d vg root vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU6a d6 vg u6 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU6b u6 vg n6 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU5a d5 vg u5 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU5b u5 vg n5 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU4a d4 vg u4 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU4b u4 vg n4 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU3a d3 vg u3 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU3b u3 vg n3 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU2a d2 vg u2 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU2b u2 vg n2 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU1a d1 vg u1 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU1b u1 vg n1 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU0a d0 vg u0 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XU0b u0 vg n0 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XU7a1 d7 vg u7a vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XU7a2 u7a vg h7 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XU7b1 d7 vg u7b vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XU7b2 u7b vg h7 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XU7c1 h7 vg u7c vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XU7c2 u7c vg root vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XU7d1 h7 vg u7d vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XU7d2 u7d vg root vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XU6a d6 vg u6 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XU6b u6 vg n6 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XU5a d5 vg u5 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XU5b u5 vg n5 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XU4a d4 vg u4 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XU4b u4 vg n4 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XU3a d3 vg u3 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XU3b u3 vg n3 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XU2a d2 vg u2 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XU2b u2 vg n2 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XU1a d1 vg u1 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XU1b u1 vg n1 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XU0a d0 vg u0 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XU0b u0 vg n0 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * SERIES ELEMENTS (R), TWO UNITS IN PARALLEL, LSB SIDE DOWN TO ROOT
-XR7a1 n6 vg r7a vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR7a2 r7a vg root vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR7b1 n6 vg r7b vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR7b2 r7b vg root vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR6a1 n5 vg r6a vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR6a2 r6a vg n6 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR6b1 n5 vg r6b vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR6b2 r6b vg n6 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR5a1 n4 vg r5a vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR5a2 r5a vg n5 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR5b1 n4 vg r5b vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR5b2 r5b vg n5 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR4a1 n3 vg r4a vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR4a2 r4a vg n4 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR4b1 n3 vg r4b vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR4b2 r4b vg n4 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR3a1 n2 vg r3a vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR3a2 r3a vg n3 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR3b1 n2 vg r3b vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR3b2 r3b vg n3 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR2a1 n1 vg r2a vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR2a2 r2a vg n2 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR2b1 n1 vg r2b vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR2b2 r2b vg n2 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR1a1 n0 vg r1a vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR1a2 r1a vg n1 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR1b1 n0 vg r1b vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR1b2 r1b vg n1 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR7a1 n6 vg r7a vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR7a2 r7a vg root vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR7b1 n6 vg r7b vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR7b2 r7b vg root vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR6a1 n5 vg r6a vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR6a2 r6a vg n6 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR6b1 n5 vg r6b vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR6b2 r6b vg n6 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR5a1 n4 vg r5a vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR5a2 r5a vg n5 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR5b1 n4 vg r5b vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR5b2 r5b vg n5 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR4a1 n3 vg r4a vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR4a2 r4a vg n4 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR4b1 n3 vg r4b vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR4b2 r4b vg n4 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR3a1 n2 vg r3a vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR3a2 r3a vg n3 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR3b1 n2 vg r3b vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR3b2 r3b vg n3 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR2a1 n1 vg r2a vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR2a2 r2a vg n2 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR2b1 n1 vg r2b vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR2b2 r2b vg n2 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR1a1 n0 vg r1a vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR1a2 r1a vg n1 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR1b1 n0 vg r1b vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XR1b2 r1b vg n1 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * TERMINATION (2R) TO THE DUMP LINE
 * no switch: it carries Iref/256, and a gate on vg would only load vg
-XTa vdump vg t0 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTb t0 vg n0 vss sky130_fd_pr__nfet_01v8 W=4 L=18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTa vdump vg t0 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XTb t0 vg n0 vss sky130_fd_pr__nfet_01v8 W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * BRANCH SWITCHES, RAIL TO RAIL FROM ELVER_DRV
 * W=40 at the MSB (Ron about 30 Ohm at vdd 1.8 V, 0.05 % of its shunt), halving with the bit

@@ -14,10 +14,10 @@ LAYER = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 CUT = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via": (0.15, 0.17), "via2": (0.2, 0.2)}  # size, spacing
 
-# UNIT ROW (y in um; units are two W=4 L=18 devices stacked on one diffusion)
-WIDTH = 4.0
+# UNIT ROW (y in um; units are two W=4.5 L=18 devices stacked on one diffusion)
+WIDTH = 4.5
 LENGTH = 18.0
-PITCH = 5.1                         # unit 4.0, gap 1.1 with a substrate tap at mid-height
+PITCH = 5.6                         # unit 4.5, gap 1.1 with a substrate tap at mid-height
 END_GAP = 2.2                       # dummy to unit: two gate rings apart
 SD = 0.7                            # end contact rows
 MID = 0.7                           # shared diffusion of the two devices
