@@ -76,8 +76,9 @@ class Drawing:
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=kind))
 
     def contact_row(self, x0, y0, x1, y1, metal=True):
-        """licon, li and, if metal, mcon and met1 over a diffusion strip."""
-        self.cuts("licon", x0, y0, x1, y1, 0.06, 0.2)
+        """licon, li and, if metal, mcon and met1 over a diffusion strip; the cuts stay inside
+        the li strip (0.135 in), which Magic otherwise crops below the least cut width."""
+        self.cuts("licon", x0, y0, x1, y1, 0.135, 0.2)
         self.box("li", x0 + 0.135, y0 + 0.1, x1 - 0.135, y1 - 0.1)
         if metal:
             self.cuts("mcon", x0 + 0.135, y0 + 0.1, x1 - 0.135, y1 - 0.1, 0.0, 0.0)
