@@ -13,7 +13,7 @@ of elver_rnet). INL and DNL are those of the current into vsum over all 256 code
 LSB = Iref / 256, at reltol 1e-6.
 
   lengths   INL at tt, -40 C (ss_1v7_m40) and 125 C (ss_1v7_125) for unit lengths of 4 to 20 um
-            in one device and series devices beyond, W/L held at the product's 1/9
+            in one device and series devices beyond, W/L held at the product's 1/8
   gate      INL against vg at tt with an ideal 10 uA sink at root, for the product's switches
             (driven rail to rail) and the published form (each 2R split into two units whose
             gates swing between 0 and vg)
@@ -64,7 +64,7 @@ CORNERS = {  # name: (process, vdd, temp, resistor and capacitor section)
 }
 LENGTHS = [4, 6, 8, 12, 16, 20, 36, 54]
 SWITCH_WIDTHS = [10, 20, 40, 100, 400]
-AREAS = [(2, 18, 1), (3, 13.5, 2), (4, 18, 2), (5, 15, 3), (6, 18, 3)]  # W, device L, series
+AREAS = [(2, 16, 1), (3, 12, 2), (4, 16, 2), (4.5, 18, 2), (5, 20, 2), (6, 16, 3)]  # W, device L, series (W/L 1/8)
 
 
 class SweepError(RuntimeError):
@@ -393,7 +393,7 @@ def plot(parts):
     for corner, label in names.items():
         pts = sorted((r["L_unit"], r["inl"]) for r in parts["lengths"] if r["corner"] == corner)
         ax[0, 0].plot(*zip(*pts), "o-", label=label)
-    ax[0, 0].set(xlabel="unit length (um), W/L 1/9", ylabel="INL (LSB)", yscale="log",
+    ax[0, 0].set(xlabel="unit length (um), W/L 1/8", ylabel="INL (LSB)", yscale="log",
                  title="INL against unit length")
     for form, label in (("switch", "switches rail to rail"), ("units", "units gated 0 / vg")):
         pts = [(r["vg"], r["inl"]) for r in parts["gate"] if r["form"] == form]
@@ -411,7 +411,7 @@ def plot(parts):
                   label="worst of 30")
     ax[1, 1].plot([r["area_um2"] for r in rows], [r["dnl_sigma"] for r in rows], "o-",
                   label="sigma")
-    ax[1, 1].set(xlabel="unit area (um2), W/L 1/9", ylabel="DNL (LSB)",
+    ax[1, 1].set(xlabel="unit area (um2), W/L 1/8", ylabel="DNL (LSB)",
                  title="mismatch run, tt")
     for a in ax.flat:
         a.grid(True, which="both", alpha=0.3)

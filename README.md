@@ -24,7 +24,7 @@ run (`doc/datasheet.md`).
              │ mirror,   │ vg           ▼   │             ▼                  │
              │ vg loop   │──────►┌──────────────┐    ┌──────────┐            │
              └───────────┘       │ elver_ladder │    │elver_buf │── out ─────┴─► 100k || 50pF
-  b7..b0 ─►┌───────────┐ s,sb    │ 23 units at  │    │ 2-stage  │
+  b7..b0 ─►┌───────────┐ s,sb    │ 26 units at  │    │ 2-stage  │
            │ elver_drv │────────►│ vg + 8 switch│    │ class-AB │◄─ vref 0.5 V (+ input)
            │ vdd logic │         │ pairs (drawn)│    │ + nulling│
            └───────────┘         └──────┬───────┘    └──────────┘

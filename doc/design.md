@@ -28,9 +28,10 @@ netlist, so its own wiring no longer appears as a wire load.
 ## Ladder
 
 The region, unit length, gate drive, switches, line offset and area are argued in
-`ladder.md` from `make ladder-sweep`. In short: 26 units of two nfet_01v8 W=4 L=18 in
-series (W/L 4/36, 144 um2), all gates on vg and bodies on vss, pinch-off above the lines at
-every corner. The MSB shunt is two series elements (R + R, four units), so that no unit takes
+`ladder.md` from `make ladder-sweep`. In short: 26 units of two nfet_01v8 W=4.5 L=18 in
+series (W/L 4.5/36, 162 um2), all gates on vg and bodies on vss, pinch-off above the lines at
+every corner. W/L 4.5/36 rather than 4/36 puts vg some 80 mV lower, so that the vg loop keeps
+its gain at the hot corners with 1.7 V (`settling.md`, "The vg window"). The MSB shunt is two series elements (R + R, four units), so that no unit takes
 the whole drop to root (design review R22). Switches nfet_01v8 L=0.15 between each shunt's
 drain and the lines, driven rail to rail, are W=40 at the MSB and halve with the bit down to
 W=10, so that their leakage at 125 C scales with the bit. The termination carries Iref / 256

@@ -336,3 +336,29 @@ benches' (bufloop, biasloop, psrr, noise) converge at every corner (the whole ru
   from 10.16 to 10.94 us at tt (`signoff sim ... settling`, drawn ladder). On the schematic
   ladder the split alone gave 12.29 us against 11.43 us at ss_1v7_125, and the halved
   switches changed nothing there.
+
+## 16. The vg loop slowed after start-up (this cut, design review R19 and R20)
+
+- Seen: failure note 10's rise (11.47 us at ss_1v7_125 on the drawn ladder, 10.16 us at tt),
+  set by vg's answer to root's dip during a full-scale step.
+- Attempts, each a development copy of `elver_vi` stepped 0 -> 255 at ss_1v7_125:
+  1. The whole vg loop made slow by a tail of 24 nA instead of 1 uA. At 125 C the pair's and
+     mirrors' junction leakage, tens of nA, became a large share of that tail, and root sat
+     off its target by several mV (the figures of those runs were not kept). Dropped: the
+     loop's speed is now set at its output, and the pair keeps its 1 uA tail.
+  2. The slow output as one small device a side (1/8 of a unit's W). Its mirror ratio was off
+     because it sat in another model bin than the mirror's diode, so the output's two sides
+     did not balance at rest. Fix: eight unit devices in series a side (the netlist's slow
+     output), each in the diode's bin.
+  3. The start-up output's cut switches at L = 0.15 um: their leakage at ff_1v9_125 lifted
+     root by 14 mV against the slow output's 60 nA. Fix: regular-VT switches at L = 1 um.
+  4. With the slow output in, vg's room under vdd at the hot corners with W/L 4/36 units was
+     105 mV at ss_1v7_125 and 114 mV at ff_1v9_125, where the vg loop's low-frequency gain
+     fell to 6 dB and 1.9 dB (biasloop); the crossings ff_1v7_125 and ss_lowrc_1v7_125 had vg
+     at its rail. Fix: units of W/L 4.5/36, whose vg is some 80 mV lower: room 186 mV and
+     loop gain 25.5 dB at ss_1v7_125, 215 mV and 26.1 dB at ff_1v9_125 (`signoff sim
+     signoff/elver.toml biasloop`, this cut). The price is 0.18 V of pinch-off margin at
+     ss_1v7_m40 instead of 0.23 V, and 12 % more unit area (`ladder.md`).
+- Result: the rise at ss_1v7_125 7.64 us, tt 4.24 us on the drawn ladder (`signoff sim
+  signoff/elver.toml settling --corner ss_1v7_125,tt_1v8_27`, this cut); the budget and the
+  other corners are in the settling note (`settling.md`).

@@ -83,9 +83,29 @@ The switches' width trades their resistance against their junction leakage at 12
 | 100 um | 0.05 | 0.24 | 0.31 |
 | 400 um | 0.04 | 1.02 | 0.89 |
 
-From 10 to 40 um the worst corner moves by less than 0.02 LSB. We take W=40, whose
-resistance (about 30 Ohm at vdd 1.8 V) is 0.05 % of the MSB unit, so a slower switch
-driver or a lower supply leaves the INL where it is.
+From 10 to 40 um the worst corner moves by less than 0.02 LSB. We take W=40 at the MSB,
+whose resistance (about 30 Ohm at vdd 1.8 V) is 0.05 % of the MSB unit, so a slower switch
+driver or a lower supply leaves the INL where it is, and halve it with the bit down to W=10
+(next section).
+
+## The MSB shunt and the switches
+
+Without mismatch the DNL at code 128 was 0.34 LSB at ff_1v9_125 and 0.27 LSB at ff_1v9_m40,
+against 0.09 LSB at tt (design review R22). Two causes, each found with the ladder alone on
+its schematic (lines held at 0.5 V, root at the corner's vct, each corner's Iref, reltol
+1e-6; failures note 15):
+
+- The MSB shunt was the only unit across the whole drop from the lines to root. A unit across
+  that drop conducted 0.19 % (ff_1v9_m40) and 0.12 % (ff_1v9_125) less than two units across
+  its halves, mostly from velocity saturation. The MSB shunt is now R + R: two series
+  elements of two units each, so that no unit takes more than half the drop.
+- Every W=40 switch leaked about 0.4 nA from its diffusion at ff_1v9_125, the same for every
+  bit whatever its weight. The switches now halve with the bit: W=40 at the MSB, 20 at bit 6
+  and 10 at bits 5 to 0, so that a pair's leakage and drop scale with its bit's current.
+
+The split alone left 0.23 LSB at ff_1v9_125, the switches alone 0.27 LSB at both fast
+corners; both together are the product (the corners table below and the DAC's transfer
+rows). The split adds three units, 486 um2 and about 4.3 pF of gate on vg at the kit's 8.9 fF/um2.
 
 ## The lines
 
