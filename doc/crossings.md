@@ -61,3 +61,9 @@ What the crossings found, each listed on `signoff/pending` (not mended in this c
 - The start-up miss of the 1 ms ramp (the nulling integrator's windup) shows at the
   crossings as at the corners. At ss_lowrc_1v7_125 the start-up bench's ngspice run did not
   finish within signoff's 30 minutes and gave no figure.
+
+Rerun at ss_lowrc_1v7_m40 on the circuit with the W=4.5 L=18 units (`signoff sim
+benches/crossings.toml biasloop bufloop --corner ss_lowrc_1v7_m40`): the operating point
+converges by gmin stepping, with no transient op, and the benches give pm_bias 69.3 deg (vg
+1.559 V) and pm_buffer 61.6 deg (200 pF) and 106.3 deg (10 pF). The transient op of the second cut was a simulator's failure, not a second state of the
+circuit (`doc/failures.md` 16).

@@ -149,6 +149,26 @@ offset-nulling loop around it (a composite amplifier).
   offset, the nulling loop takes of the order of 1.2 ms plus its 1.3 ms time constant to
   remove it: the startup row is judged at the corners without mismatch.
 
+## Operating points
+
+The DAC has one DC state in its supply range (design review R23). Held in each candidate second
+state and released (elver_bias at zero current, vg at 0 V or at vdd, the buffer's output and its
+nulling integrator at either rail, the drain loop's and the pass device's gates at either rail,
+the root target high), it returns to the same operating point at ss_1v7_m40 and at the crossing
+ss_lowrc_1v7_m40 (`python3 dev/op_states.py`); an integrator wound to a rail takes up to about
+14 ms to unwind. At 1.2 V, outside the range, the vg loop has two states (vg near 0 V, or held
+near vdd less 0.3 V) because its slow output has no headroom; from 1.3 V up both return to one
+(at 1.3 V within 15 mV after 3 ms, from 1.4 V exactly), and a rising supply passes through (a 15 ms vdd triangle, and the startup bench: 56 us
+at ss_1v7_m40). The fresh operating points that fell back on a transient op (failure note 14,
+the crossing's AC benches with vg at 0 V) are the simulator's: ngspice's gmin and source
+stepping meet a turning point of their homotopy path near 5e-7 S of shunt on every node, where
+the shunts starve the nA-level nodes (the bias lines, the buffer's release timer, the mirror
+under the drain loop), and its transient op is only the first 10 us of a power-up, before the
+V-to-I has come up. Whether a given deck converges turns on details that change nothing in the
+circuit (failure note 16). Every fresh operating point of the current circuit converges by gmin
+stepping at the five corners and the seven crossings, and the post scripts still refuse any
+transient op.
+
 ## Verilog-A model
 
 `model/elver_dac.va` stands for the whole DAC in system simulations. Its static transfer is

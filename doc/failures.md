@@ -293,7 +293,8 @@ ngspice fell back on a transient op, which the post scripts refuse: the settling
 step after a long hold and the model bench's first step (the first whole run), and five of
 the model bench's ten static operating points once the first was moved. With the single
 timer device of the second cut the same settling deck converged there (dev clone). Why the
-series devices make it fail was not found. Fix, in the benches and not the design: the
+series devices make it fail was not found here; note 16 finds that they do not, and that the
+circuit has no second DC state. Fix, in the benches and not the design: the
 settling, model and soft-start benches start from the operating point at vdd = 0 and ramp
 vdd, as the startup bench does; the settling bench takes its code-255 operating point first
 (it converges); and the model bench reads its static codes from a quasi-static staircase,
@@ -336,3 +337,64 @@ benches' (bufloop, biasloop, psrr, noise) converge at every corner (the whole ru
   from 10.16 to 10.94 us at tt (`signoff sim ... settling`, drawn ladder). On the schematic
   ladder the split alone gave 12.29 us against 11.43 us at ss_1v7_125, and the halved
   switches changed nothing there.
+
+## 16. Operating points that only a transient finds (design review R23)
+
+- Seen: note 14 (fresh operating points at code 0 and full vdd at ss_1v7_m40, third cut) and
+  the crossing ss_lowrc_1v7_m40 (`doc/crossings.md`: the AC benches' operating point from a
+  transient op, vg at 0 V, second cut).
+- Reproduced on clones of those commits (development runs): `signoff sim signoff/elver.toml
+  settling --corner ss_1v7_m40 --samples 0` on the settling deck of note 14's time (8678f58^,
+  whose blocks are f45f867's) printed "Dynamic gmin stepping failed", "True gmin stepping
+  failed", "source stepping failed", "Transient op started"; its transient op left vg 1.471 V,
+  root 0.242 V, out 0.483 V and the buffer's release ramp at 1.21 V. `signoff sim
+  benches/crossings.toml biasloop bufloop --corner ss_lowrc_1v7_m40` on 9b8e21f: the same four
+  lines in every analysis, and biasloop's op printed vg_v = 6.1e-05, root_v = 0.855.
+- How fragile: on development decks with those commits' blocks and drawn ladder, the same
+  netlist at ss_1v7_m40 failed with the code pins driven from PWL sources (as the settling deck
+  did) and converged by dynamic gmin stepping with the pins driven from benches/code.inc's B
+  sources, which are the same 0 V. Of 72 fresh ops of the two old versions (12 corners and
+  crossings, codes 0, 128, 255) one failed, 9b8e21f at ss_lowrc_1v7_m40, code 128, and of 24
+  with the pins on PWL sources one, f45f867 at ss_1v7_m40. Options did not mend
+  it (`option gminsteps=20`, `gminsteps=100`, `itl1=1000`, `srcsteps=100`: transient op in
+  both failing cases; `rshunt=1e9` to `1e12`: one case of two, and 1e9 moves the output by
+  2 mV). Nodesets move it both ways: `.nodeset v(xdac.xvi.x1)=0.2 v(xdac.xvi.din)=0.6` mended
+  both failing cases and broke one of the 107 ops that had converged without it, and the same
+  with vg, root and vsum added broke three. No bench-level help was found to be harmless.
+- Cause, the homotopy's: with `set ngdebug` the dynamic gmin steps shrink to nothing at a shunt
+  of 5.08e-7 S (the settling case) and 4.80e-7 S (the crossing), true gmin stepping at 8.25e-7
+  and 5.37e-7 S, and source stepping fails at 0 % of the supplies or stops at 6.26 %: a turning
+  point of the continuation path, not a solution. On that path (`.option gshunt` from 1e-6 down to 5.1e-7,
+  each op found by the stepping): the buffer's output at its rail (1.698 V) with vsum at 0.19 to
+  0.50 V (the shunts load Rf's chain), its release ramp held near 0 V (5 nA against the shunts),
+  the bias lines at 0.65 to 0.71 V (0.82 to 0.85 V in the solution), root at 4 to 14 mV, and the
+  mirror's diode side din swinging from 1.59 to 0.99 V while the drain loop holds x1 at that
+  root. Holding any one of the bias lines (ib and ib_vi at their values), the drain loop's gate
+  vbc, or the release ramp (at vdd) with an ideal source removed the turning point in both
+  cases; holding vg or the pass gate mended one case; holding the integrator's node, neither.
+  The transient op that follows is ngspice's default 10 us of a power-up from 0 V at full vdd:
+  a development run of exactly that (uic, then on to 2 ms) has vg at 0 V, root at 0.78 to 0.87
+  V and rs at 0.02 to 0.10 V at 10 us, Iref up by 20 us and vg within 20 mV of its value by
+  50 us, at both ss_1v7_m40 and ss_lowrc_1v7_m40, on the old blocks as on the current ones.
+- No second DC state (`python3 dev/op_states.py`, current circuit, ss_1v7_m40 and
+  ss_lowrc_1v7_m40, code 0): each candidate held by .ic and released (the bias at zero current,
+  vg at 0 V and at vdd, the buffer's output and nulling integrator at either rail, vbc and the
+  pass gate at either rail, vct at 0.6 V) is back at vg 1.4242 V, root 0.2435 V at ss_1v7_m40
+  within 2 ms, except the integrator wound to a rail, which unwinds at about 60 mV/ms and is
+  within 0.5 LSB by 14.0 ms (a 20 ms run). (The held operating point is itself found by the
+  homotopy, and in one of two runs the hold of vg at vdd fell back on a transient op; the
+  other run held it and it came back.) .nodeset ops from the same states all converge to the
+  one point. A vdd triangle (0 to 1.7 V in 15 ms and back, before the nulling pair's wells
+  moved) gives one curve from 1.4 V up; below about 1.3 V the vg loop keeps two states (at
+  1.2 V, vg released from 0 V stays near 0 V and from 1.0 V settles at 0.90 V; at 1.3 V both
+  go to 1.235 V at ss_1v7_m40 and to within 15 mV of each other at ss_lowrc_1v7_m40, from 1.4 V
+  to the same point): the slow output has no headroom there, outside the supply range, and a rising
+  supply passes it. The startup bench at ss_1v7_m40 on the current circuit: 56.2 us.
+- Now: every fresh op of the current circuit converges (36 at the 12 corners and crossings,
+  codes 0, 128 and 255, and 12 with the pins on PWL sources: dynamic or true gmin stepping,
+  development decks), and at ss_lowrc_1v7_m40 `signoff sim benches/crossings.toml biasloop
+  bufloop` gives 69.3 deg and 61.6 / 106.3 deg without a transient op. The margin is that of
+  the homotopy, not of the circuit: a later change may bring the turning point back, and the
+  post scripts' refusal of a transient op stays the guard.
+
+
