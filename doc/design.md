@@ -136,7 +136,8 @@ offset-nulling loop around it (a composite amplifier).
   and 0.1 times the fast pair's gm. The loop suppresses the fast path's offset about 19
   times, with its unity gain at 120 to 240 Hz. The 1 MOhm resistors keep the pair's 14 pF of
   gate off vsum above about 11 kHz. The slow pair is regular-VT: a pfet_01v8_lvt pair at
-  28 nA sat in triode above its load at 125 C.
+  28 nA sat in triode above its load at 125 C. Its wells on vdd are the largest supply path
+  (see "Supply rejection").
 - **Power-up.** The nulling amplifier's own branches carry 14 nA, so its nodes nul and nd take
   about 150 us to come up. A free integrator wound up meanwhile and took 1.47 ms to bring
   the output within 0.5 LSB at tt (startup bench). The integrator is therefore held shorted
@@ -168,6 +169,86 @@ V-to-I has come up. Whether a given deck converges turns on details that change 
 circuit (failure note 16). Every fresh operating point of the current circuit converges by gmin
 stepping at the five corners and the seven crossings, and the post scripts still refuse any
 transient op.
+
+## Supply rejection
+
+The psrr bench puts 1 V of ripple on the one vdd. `python3 dev/psrr_paths.py` copies
+elver_dac's top with a supply of its own for each block and, inside a copy of elver_buf, for
+each group of devices that meets vdd (by source or by well), ripples one at a time with the
+others clean, and adds the output's phasors back up to the bench's figure. At 100 kHz, in dB
+(the output's phase) (`python3 dev/psrr_paths.py --corner tt_1v8_27 ss_1v7_125 --code 128
+255`, schematic ladder):
+
+| supply rippled | tt, code 128 | tt, code 255 | ss_1v7_125, 128 | ss_1v7_125, 255 |
+|---|---|---|---|---|
+| elver_bias | 67.5 (+16) | 64.8 (+29) | 64.3 (-6) | 61.8 (+5) |
+| elver_vi (vg, Iref, the root target) | 67.3 (-47) | 50.4 (-121) | 59.6 (-50) | 41.2 (-124) |
+| elver_drv (the switch gates onto vsum) | 49.1 (-114) | 39.4 (-116) | 48.4 (-121) | 38.4 (-127) |
+| the code pins' logic | 165 | 156 | 137 | 127 |
+| elver_buf: ib diode and the sources gated from ib | 71.1 (-16) | 72.2 (+26) | 68.4 (-27) | 67.9 (+27) |
+| elver_buf: fast input pair's wells | 25.7 (-114) | 25.6 (-116) | 24.5 (-123) | 24.2 (-128) |
+| elver_buf: fold's top mirror | 54.4 (-167) | 52.7 (-161) | 52.8 (-165) | 49.7 (-158) |
+| elver_buf: class-AB replica | 59.7 (-96) | 52.0 (-94) | 52.0 (-106) | 46.2 (-100) |
+| elver_buf: output device XPO | 24.1 (+80) | 22.0 (+86) | 21.2 (+78) | 17.1 (+84) |
+| elver_buf: nulling pair's wells | 20.7 (+165) | 20.6 (+163) | 20.8 (+155) | 20.5 (+150) |
+| elver_buf: correction pair's wells | 72.9 (-9) | 70.9 (-3) | 73.7 (-9) | 70.2 (-3) |
+| all (the psrr bench) | 19.4 (+162) | 18.2 (+159) | 18.4 (+146) | 15.6 (+136) |
+
+The path is the buffer's own, and it reaches the output through vsum, where a current costs
+Rf || Cf (95 kOhm at 100 kHz) whatever the loop gain: 40 dB allows 1 uA of ripple current per
+10 V, 0.17 pF of effective capacitance from vdd to vsum. The bias, the V-to-I (vg and Iref)
+and the switch gates stay at 38 dB or better; the ladder's gates are not the path.
+
+1. The nulling pair's wells (0.09 V/V at every corner and code): the weak-inversion pair's
+   gates sn and sp follow its wells, and so vdd, at 0.98 V/V above a few kHz, and sn's 1 MOhm
+   to vsum carries about 1 uA/V into it.
+2. The output device XPO (0.06 to 0.14 V/V, worst at code 255 and hot): its VSG takes the
+   ripple, and the loop's gain at 100 kHz (crossover 0.6 to 1.8 MHz at code 128, bufloop)
+   leaves the rest.
+3. The fast pair's wells (0.05 V/V): the tail follows vdd through the wells and the pair's
+   gate capacitance puts it on vsum. Its phase is nearly opposite to XPO's, so the two cancel
+   to about 0.02 V/V.
+
+Options tried on development copies of elver_buf (none in the design; no current added):
+
+| change | psrr bench at tt / ss_1v7_m40 / ss_1v7_125 / ff_1v9_m40 / ff_1v9_125 (dB) | cost |
+|---|---|---|
+| none | 19.3 / 19.1 / 18.4 / 19.9 / 19.5 | |
+| nulling pair's wells on its source atail | 35.9 / 34.5 / 29.8 / 38.8 / 35.5 | startup 2242 and 2932 us |
+| nulling pair's wells on vdd through 2 MOhm, 5 pF to vss | 31.8 / 32.4 / 27.7 / 34.9 / 30.9 | 700 + 2500 um2; startup 217 and 257 us |
+| the same through 5 MOhm, 10 pF | 34.8 / 34.5 / 29.1 / 39.0 / 33.9 | 1750 + 4900 um2; startup 390 and 469 us |
+| 1 MOhm input resistors to 4 MOhm (10 MOhm) | 28.4 (32.3) at tt, 25.5 (28.0) at ss_1v7_125 | +1050 (+3150) um2 a side; the pole of the resistor and the pair's gate 4 (10) times lower; bufloop and startup not run |
+| 1 to 3 pF from gp to vdd, with the wells on atail | +0.3 to +0.9 | |
+| fast pair's wells on its tail, with the nulling wells on atail | 24.6 at tt, 21.8 at ss_1v7_125 | |
+
+`signoff sim signoff/elver.toml psrr` at the five corners on each copy (drawn ladder), except the
+resistor, capacitor-to-vdd and fast-pair rows (`dev/psrr_paths.py`'s decks, code 128); startup is
+`signoff sim signoff/elver.toml startup` at tt_1v8_27 and ss_1v7_m40 (limit 100 us; 56 us at
+ss_1v7_m40 as the circuit stands).
+
+- Wells on atail removes path 1 at no area and no current; settling at ss_1v7_125 goes from
+  7.64 to 7.88 us (rise) and 4.09 to 4.36 us (fall), the buffer's worst margin from 56.05 to
+  55.65 deg (ff_1v9_125, 200 pF), noise at tt from 201.9 to 202.3 uVrms, and VSD over the load
+  at 125 C from 0.41 to 0.30 V. But the pair's gate-to-well capacitance then hangs on atail,
+  which the 28 nA tail charges in about 1 ms after power-up (0.52 V at 10 us, 1.27 V at 1 ms,
+  tt), and the charging current flows through sn's 1 MOhm into vsum: the output sits 1.5 to
+  2 mV off until then and the integrator's release (about 1.2 ms) meets an amplifier not yet
+  balanced. The startup bench gives 2242, 2932, 2275 and 1442 us at tt_1v8_27, ss_1v7_m40,
+  ff_1v9_m40 and ff_1v9_125 (ss_1v7_125 did not finish within signoff's 30 minutes).
+- The filtered well keeps the pair's DC bias, but its gates ride on the well as it charges
+  through the resistor after the ramp, and sn's 1 MOhm carries that into vsum.
+- In each option that removes path 1, the pair's gate-to-well capacitance ends on a node that
+  settles well after vdd does, and the startup row pays for it. What would take both is a well that is quiet at 100 kHz and
+  settled within a few us of the ramp (atail or a filtered well driven hard during the
+  integrator's hold, the hold's own signal cutting the drive), or a nulling input that does
+  not return the pair's gate current into vsum.
+
+What is left once path 1 is gone is paths 2 and 3 and their cancellation, which moves with the
+corner and the code (22.2 dB at ss_1v7_125, code 255, wells on atail). 40 dB at code 128 needs
+both gone together (41.4 dB at ss_1v7_125 and 44.6 dB at tt with every other path left; 31 to
+35 dB at code 255, where the switch gates and the V-to-I then lead): a compensation that leaves
+XPO's gate free to follow vdd (the Miller capacitors returned into a cascode node rather than
+onto gp and gn) and the fast pair's wells on its tail.
 
 ## Verilog-A model
 

@@ -398,3 +398,21 @@ benches' (bufloop, biasloop, psrr, noise) converge at every corner (the whole ru
   post scripts' refusal of a transient op stays the guard.
 
 
+## 17. Supply rejection of 18 to 20 dB at 100 kHz (stretch row psrr)
+
+- Seen: `signoff sim signoff/elver.toml psrr` at the five corners: 19.3 / 19.1 / 18.4 / 19.9 /
+  19.5 dB at tt_1v8_27 / ss_1v7_m40 / ss_1v7_125 / ff_1v9_m40 / ff_1v9_125 (limit 40).
+- Cause (`python3 dev/psrr_paths.py`, design note "Supply rejection"): the buffer's own paths
+  into vsum, where a current reaches the output through Rf whatever the loop gain. The nulling
+  pair's wells on vdd carry about 1 uA/V through the 1 MOhm on sn (20.7 dB alone); the output
+  device XPO (17 to 24 dB) and the fast pair's wells (24 to 26 dB) nearly cancel each other.
+  The bias, the V-to-I with vg, and the switch gates stay at 38 dB or better.
+- Attempts, each on a copy of elver_buf (figures in the design note): (1) the nulling pair's
+  wells on its source atail: 29.8 to 38.8 dB, but atail then charges the pair's gate-to-well
+  capacitance from the 28 nA tail for about 1 ms after power-up and the startup row goes to
+  1.4 to 2.9 ms; (2) the wells on vdd through 2 MOhm and 5 pF, or 5 MOhm and 10 pF: 27.7 to
+  34.9 or 29.1 to 39.0 dB, startup 217 to 469 us; (3) the input resistors at 4 or 10 MOhm:
+  28.4 or 32.3 dB at tt; (4) 1 to 3 pF from gp to vdd: under 1 dB.
+- Not fixed: the row stays a missed stretch row. Left to try: a start-up drive of the
+  nulling pair's well node during the integrator's hold, and a compensation that lets XPO's
+  gate follow vdd together with the fast pair's wells on its tail.
