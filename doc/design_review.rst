@@ -137,3 +137,93 @@ a row names another run, results are from `signoff run signoff/elver.toml` and `
      - As R13: the ladder's configuration extracts resistance and judges INL on that netlist; the DAC's configuration simulates the drawn ladder extracted with capacitance, since the whole DAC on Magic's RC netlist runs far beyond CI's time.
      - ladder's inl row on the RC netlist; fault ladder_strap
      - met: as R13; the whole DAC runs on the ladder extracted with capacitance (doc/failures.md 9)
+   * - R19
+     - The full-scale rise is set by vg and the ladder's channel, not by the buffer: 11.4 us at ss_1v7_125 (10.2 us at tt).
+     - high
+     - vg's loop slow after start-up (a slow output of 1/8 unit always on, the start-up output cut by a timer), so that vg floats on the units' gate through a step; units of W/L 4.5/36 for vg's room (R20). Budgets in doc/settling.md.
+     - settle_rise and settle_fall at every corner on the drawn ladder; the settling bench prints each step's lowest vsum and vg's excursion (rise_vsum_min_v, rise_vg_exc_mv); dev/settling_budget.py (development decks with ideal elements, doc/settling.md)
+     - R19_RESULT
+   * - R20
+     - vg has no room at hot corners with low supply: at its rail at ff_1v7_125 and ss_lowrc_1v7_125, the vg loop without gain, M2 out of saturation.
+     - high
+     - Units of W/L 4.5/36 (vg some 80 mV lower); the biasloop bench prints vg's room, the mirror's ratio error, and no phase margin for a loop without gain.
+     - biasloop at every corner (vg_room_mv, gain_vg_db, m2_margin_v, mirror_ratio_err_pct); make crossings (doc/crossings.md)
+     - R20_RESULT
+   * - R21
+     - Start-up is judged without mismatch; the buffer's fast-pair offset stays uncorrected for about 2.5 ms after power-up.
+     - medium
+     - Not fixed in this cut: the nulling state held through power-down and the start-up over the mismatch run belong to the power-down work (the next issue).
+     - none yet; signoff/pending row review_R21
+     - open (signoff/pending)
+   * - R22
+     - Systematic DNL at the fast corners (0.34 LSB at ff_1v9_125 without mismatch, 0.46 LSB worst of 30 samples).
+     - medium
+     - The MSB shunt as R + R (four units), so that no unit takes the whole drop; switches halving with the bit from W=40 to W=10 (doc/ladder.md, doc/failures.md 15).
+     - own row dnl_fast (30 mismatch samples at ff_1v9_125, 0.5 LSB) beside the locked dnl row at tt; the ladder's own sign-off
+     - R22_RESULT
+   * - R23
+     - Operating points that only a transient finds (ss_1v7_m40; the AC benches at ss_lowrc_1v7_m40).
+     - medium
+     - No second DC state in the supply range (candidate states held and released, dev/op_states.py); the fall-backs are ngspice's homotopy stalling on nA-level nodes (doc/failures.md 16). The transfer bench now powers up from vdd = 0 and reads code 0 after 0.1 s, since a mismatch sample at tt fell back again on the W/L 4.5/36 units. Below 1.3 V of vdd (outside the range) the vg loop has two states, which a rising supply passes.
+     - python3 dev/op_states.py at ss_1v7_m40 and ss_lowrc_1v7_m40; the startup bench at every corner; every bench's post refuses a transient op
+     - R23_RESULT
+   * - R24
+     - (Reviewer of the vg redesign, from here on.) On a 1 ms vdd ramp the timer's ramp follows vdd and the start-up output is cut at vdd 0.36 to 1.1 V with vg near 0 V; the slow output alone then takes vg up: startup 270 us at ff_1v9_125 (limit 100), 262 to 336 us at ff_1v9_125 and ff_1v7_125 on the schematic.
+     - high
+     - The timer's ramp held at vss while vg is under about vdd / 2. It removes the cut at 0.7 V (and the simulation's crawl at ss_1v7_125), but at ff_1v9_125 vg is released at about vdd / 2 and the cut still comes before vdd is up: 223 us. Holds from the loop's state (a current comparison of the pair's sides) failed to converge at the ss corners and were dropped (doc/failures.md 18).
+     - the startup row (10 us and 1 ms ramps at codes 0, 128, 255, every corner)
+     - R24_RESULT
+   * - R25
+     - A mismatch sample latches at power-up: vg at its rail, root at about 8 mV, the mirror's ratio +250 % (sample 5 at ss_1v7_125, ss_1v7_m40, ss_lowrc_1v7_125, ff_1v7_125), the output 0.25 to 0.7 V off. While root sits low during start-up, M1 and M2 are in deep triode and the drain loop's offset sets their ratio; an offset of -10 mV at x1 latches at ss_1v7_125, tt and ss_1v7_m40 (reviewer's decks).
+     - high
+     - Not fixed in this cut. Candidate fixes: Iref to M2 only once vg is up, a systematic offset of the drain loop so that x1 stays at or above root, larger load mirrors in the drain loop.
+     - none in the sign-off yet (the only mismatch rows are at tt and ff_1v9_125, where it does not latch); signoff/pending row review_R25
+     - open (signoff/pending)
+   * - R26
+     - On a 10 us ramp at the ff crossings the timer cuts while vg is still far from rest (ff_1v7_125: vg 1.348 V of 1.616 V); the settling bench's rise at ff_1v7_125 is then 29.4 us, since its step at 100 us lands while vg creeps.
+     - medium
+     - As R24: the hold at vdd / 2 does not cover it. Open.
+     - make crossings with the settling bench (not in its shortest benches yet)
+     - open (signoff/pending row review_R26)
+   * - R27
+     - vg's headroom at the low-supply hot crossings after the W/L 4.5/36 units: 43 mV at ss_lowrc_1v7_125 and 82 mV at ff_1v7_125, the vg loop's gain -11.4 and -5.6 dB, no phase margin printed; vg follows vdd at 0.7 to 0.8 V/V at 100 Hz there.
+     - medium
+     - As R20; the crossings stay on signoff/pending (crossing_vg_rail). Left: a slow output that reaches nearer vdd.
+     - biasloop at the crossings (make crossings)
+     - open: INL 0.057 and 0.061 LSB and full scale 1.4932 and 1.4948 V there (reviewer's transfer runs on the schematic)
+   * - R28
+     - After a supply dip the timer was not re-armed (no discharge of its ramp), so vg recovered through the slow output alone: 282 to 559 us after dips to 0.9 to 1.5 V for 20 to 50 us.
+     - medium
+     - The hold of R24 discharges the ramp whenever vg falls under about vdd / 2, so a dip that takes vg that far down re-arms the start-up output; a shallower dip still recovers through the slow output.
+     - none in the sign-off (no brown-out case in the startup bench yet); signoff/pending row review_R28
+     - open
+   * - R29
+     - A code step before the cut overshoots and settles in 27 to 37 us (ss corners, steps at 30 and 40 us after a 10 us ramp); the cut itself kicks the output by about 2 LSB for 2.5 us.
+     - medium
+     - Not fixed: a reference is used after its start-up time (datasheet); the cut's kick stays within the start-up row's window.
+     - startup row (the cut lies inside its 100 us)
+     - open (signoff/pending row review_R29)
+   * - R30
+     - On a 10 ms vdd ramp the output is 5 LSB off at the ramp's end and 1.3 to 2.4 LSB off 4 ms later: the buffer's nulling integrator is released 1.2 ms after the bias starts, while vdd still ramps.
+     - medium
+     - Not fixed (the buffer's release from a supply-good signal).
+     - none yet; signoff/pending row review_R30
+     - open
+   * - R31
+     - root rises 0.3 to 0.98 V above vdd during start-up (2.0 to 2.77 V on 10 us ramps) while vg is near 0 V, pumped through M2's gate as din rises; partly the model's charge partition, not separated.
+     - low
+     - Not fixed.
+     - none yet; signoff/pending row review_R31
+     - open
+   * - R32
+     - The biasloop bench's operating point falls back on a transient op under mismatch at ss_1v7_m40 (10 of 30) and tt (1 of 30).
+     - low
+     - Not fixed in the AC benches (the transfer bench's power-up of R23 is the candidate; an AC bench needs an operating point, so its own sweep would need one taken at the end of a start-up transient).
+     - none yet; signoff/pending row review_R32
+     - open
+   * - R33
+     - Supply rejection 14 to 19.7 dB at 100 kHz at every corner and code, code 0 included, so the buffer's own.
+     - low
+     - The path found block by block (design note, "Supply rejection"; doc/failures.md 17); no fix within the start-up row yet.
+     - stretch row psrr
+     - open (stretch row, signoff/pending stretch_psrr)

@@ -138,31 +138,15 @@ XPFS  pfs  fstb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 
 XNFS  nfs  fst  vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * START-UP TIMER
-* 24 nA (XPB / 42) into 1 pF crosses the inverter 20 to 45 us after the vg loop is satisfied
-XPTM  rmp  ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCTM  rmp  vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-* timer held while the vg loop is far from balance: a copy of XPV1's current (1/4 unit, from
-* pcd) against a copy of XPV2's (1/3 unit, from nbb); the excess, once XPV1 takes more than
-* about 60 % of the tail (root some 15 mV or more under vct: vg not up yet on a slow vdd ramp,
-* or lost in a supply dip), flows in XTD and XTR mirrors it out of rmp (up to about 250 nA
-* against the 24 nA that charges it). A code step's dip of root lasts a few us and moves rmp
-* by a few hundred mV at most, so a step does not bring the start-up output back.
-XTP1  te1  pcd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
-XTP2  te2  pcd te1 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
-XTP3  te3  pcd te2 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
-XTP4  tex  pcd te3 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
-XTN1  tex  nbb tn1 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XTN2  tn1  nbb tn2 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XTN3  tn2  nbb vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XTD   tex  tex vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XTR   rmp  tex vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
-* below about 1.3 V of vdd the pair cannot tell (its devices leave saturation), so the timer is
-* also held while vg is more than about 0.45 V under vdd: a skewed inverter on vg (a strong
-* PMOS that turns off as vg comes within its VT of vdd, a weak long NMOS); at rest vg is 0.19 V
-* or more under vdd and the PMOS is subthreshold
-XIRP  vgl  vg  vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIRN  vgl  vg  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 24 nA (XPB / 42) into 1.5 pF crosses the inverter 30 to 65 us after vg is up
+* the ramp is held at vss while vg is under about vdd / 2 (not up yet on a slow vdd ramp, or
+* lost in a supply dip), so that the start-up output is cut only once vg is up; long inverter
+* devices on vg, whose through-current at rest (VSG 0.2 to 0.4 V) is subthreshold
+XIRP  vgl  vg  vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIRN  vgl  vg  vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRST  rmp  vgl vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPTM  rmp  ib vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCTM  rmp  vss sky130_fd_pr__cap_mim_m3_1 W=27 L=27
 * long first inverter: little through-current while the ramp crosses it
 XI1P  tm1  rmp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI1N  tm1  rmp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

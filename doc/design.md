@@ -86,7 +86,10 @@ temperature.
   through a push-pull output in two parts that share the pair and its mirrors. The start-up
   output has four unit devices a side (2 uA a side at rest) and brings vg up within a few
   microseconds of the bias. A timer (24 nA into 1.5 pF and three inverters) cuts both sides
-  of it at their sources 30 to 65 us after the bias starts. From then on only the slow
+  of it at their sources 30 to 65 us after vg is up: its ramp is held at vss while vg is under
+  about vdd / 2, so that a slow vdd ramp does not cut the start-up output at 0.7 V with vg
+  still near 0 V (a 1 ms ramp did, and the simulation of it at ss_1v7_125 then crawled at
+  nanosecond steps), and a supply dip that takes vg down re-arms it. From then on only the slow
   output drives vg: eight unit devices in series a side, 1/8 of a unit, 60 nA at rest, so
   that the loop's gain-bandwidth falls 32 times (crossover 0.8 to 3.5 kHz, biasloop). During
   a code step vg then floats on the units' 28 pF of gate and follows the channel, and the

@@ -397,7 +397,7 @@ benches' (bufloop, biasloop, psrr, noise) converge at every corner (the whole ru
   the homotopy, not of the circuit: a later change may bring the turning point back, and the
   post scripts' refusal of a transient op stays the guard.
 - It came back: in the whole sign-off run on the W/L 4.5/36 units (`signoff run
-  signoff/elver.toml` in the working checkout, 2026-12-26 from 23:57 UTC), the transfer
+  signoff/elver.toml` in the working checkout, 2026-12-25 from 23:57 UTC), the transfer
   bench's operating point at tt_1v8_27, mismatch sample 5, fell back on a transient op (it
   converged with ngspice's own start-up file and failed with signoff's, `ngbehavior=hsa`), and
   the post refused it, so the dnl and line_offset rows had no figure. Fix: the transfer bench

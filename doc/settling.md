@@ -1,0 +1,149 @@
+# Settling: the full-scale rise, the summing node's dip and vg
+
+An engineering note on the rows settle_rise and settle_fall (10 us each, every corner, the
+drawn ladder extracted with capacitance; the aim is 8 us or less) and the three budgets that
+bound the fix: vg's window, the start-up and the supply current. Design review R19 and R20
+are its findings. Each figure names the run that made it. "The sign-off run" is `signoff run
+signoff/elver.toml` in the working checkout on 2026-12-25 from 23:57 UTC (W/L 4.5/36 units,
+the MSB shunt split, the slow vg loop, the timer before its holds); "the budget run" is
+`python3 dev/settling_budget.py` (BUDGET_RUN); "the settling run" is `signoff sim
+signoff/elver.toml settling` at the five corners on the design as committed (SETTLING_RUN).
+
+## What sets the rise
+
+A full-scale step 0 -> 255 switches 8 uA of ladder current onto vsum at once. Before the
+buffer answers, vsum falls (430 mV lowest at ss_1v7_125 against 500 mV at rest, the settling
+bench's `rise_vsum_min_v`), the ladder's internal nodes and root follow it down, and the
+channel charge of the units (26 units of 162 um2, about 37 pF of gate at the kit's 8.9
+fF/um2) moves with them. The charge that the channel gives back reaches the output through
+Rf as an overshoot. vg is coupled to the same channel: it dips 51 mV at ss_1v7_125
+(`rise_vg_exc_mv`, -50.9 mV). In the third cut vg's loop then answered root's dip, drove vg
+45 mV above rest and added its own slow tail, which set the rise at 11.47 us (ss_1v7_125) and
+10.16 us (tt, failures note 10). M2, the mirror's output device at root, is near its knee at
+125 C, and root's dip takes it below: its margin at rest is 53 mV at ss_1v7_125 and 39 mV at
+ff_1v9_125 (biasloop `m2_margin_v`, the sign-off run), against a dip of 45 mV (root 0.161 V
+at rest, 0.116 V lowest).
+
+Rf Cf alone sets about 3.1 us to 0.5 LSB (Rf Cf = 0.5 us, ln(512) time constants).
+
+## The budget
+
+Development decks (`dev/settling_budget.py`), each changing one mechanism of the DAC, most
+with an ideal element standing in: a fixed source, a follower, an ideal sink or amplifier.
+None of them is a design. The step is 0 -> 255, 100 us after a power-up from vdd = 0, into
+100 kOhm || 50 pF, on the schematic ladder; the rise is read to 0.5 LSB of the operating
+point at code 255. "fast vg" is the third cut's vg loop (the start-up output never cut).
+
+BUDGET_TABLE
+
+Reading:
+
+- vg's loop was the largest single term. Cutting its answer during the step is worth what
+  the "fast vg" lines lose against the design's. The ideal alternatives (vg held through a
+  few kOhm, vg bootstrapped to vsum, 100 pF on vg) buy less than the slow loop does, and each
+  costs a reservoir or a follower that the design does not have.
+- M2's knee is the next term: the design with M2 an ideal sink of its rest current gains
+  DESIGN_M2_GAIN. An M2 with more margin at 125 C needs root higher (less drop over the
+  ladder, more INL per mV of line offset, `ladder.md`) or M2 wider (more gate on din and a
+  slower V-to-I loop); neither is taken here.
+- The buffer's speed: a 10 MHz single-pole amplifier with the design's vg gains
+  DESIGN_AMP_GAIN. The buffer's crossover can only grow within its current: code 0 with
+  200 pF at ff_1v9_125 has 56.0 deg (the sign-off run's pm_buffer), so about 1.2 times
+  today's crossover at the same 50 deg margin, worth well under a microsecond.
+- The unit area: quarter-area units gain DESIGN_UNIT2_GAIN, 57 % area DESIGN_UNIT3_GAIN. The
+  ladder sweep's mismatch run (below) shows what the area buys.
+- Cf: 4.1 pF and 6.1 pF (MIM 45 x 45 and 55 x 55 against 50 x 50) give CF4 and CF6 us.
+- The drain loop: 4 times slower (7.2 pF at vbc) DRAIN_SLOW, 4 times faster (0.45 pF)
+  DRAIN_FAST us.
+
+## Unit area against DNL
+
+`make ladder-sweep` (the ladder alone, `build/ladder_sweep/area.csv`, 30 fixed-seed samples
+at tt_mm, W/L 1/8 as the product's; run of 2026-12-26 from 00:36 UTC on this ladder):
+
+| unit | area | worst DNL of 30 | mean | sigma |
+|---|---|---|---|---|
+| 2 x 16 (one device) | 32 um2 | 0.29 | 0.14 | 0.058 |
+| 3 x 24 (2 x 12) | 72 um2 | 0.22 | 0.10 | 0.050 |
+| 4 x 32 (2 x 16) | 128 um2 | 0.23 | 0.12 | 0.043 |
+| 4.5 x 36 (2 x 18), the product | 162 um2 | 0.23 | 0.13 | 0.039 |
+| 5 x 40 (2 x 20) | 200 um2 | 0.24 | 0.14 | 0.037 |
+| 6 x 48 (3 x 16) | 288 um2 | 0.19 | 0.12 | 0.035 |
+
+The worst DNL of the ladder alone hardly moves with area at W/L 1/8: its mean (0.10 to 0.14
+LSB) is mostly the ladder's systematic DNL at tt with root at 0.20 V, and sigma falls only
+from 0.058 to 0.035 LSB. A smaller unit would buy settling (the budget's unit lines) at a
+small cost in DNL, and it would move vg (the window below); it is not taken in this cut,
+because vg's window, not the rise, is now the tighter constraint.
+
+## The fix chosen
+
+1. **vg's loop slow after start-up** (`design.md`, V-to-I, "vg loop"): a slow output of 1/8
+   unit always on and the start-up output cut by a timer, so that vg floats on the units' gate
+   capacitance through a step and the loop does not answer root's dip.
+2. **Units of W/L 4.5/36** in place of 4/36, for vg's room (the window below).
+3. **The timer held while the loop is far from balance** (the start-up budget below).
+
+Result (SETTLING_RUN): SETTLING_RESULT
+
+## Attempts
+
+Three recorded attempts of this redesign, each with its rise at ss_1v7_125 on the drawn
+ladder:
+
+1. The third cut's fixes (failures note 10: a faster buffer, a slower drain loop, fewer
+   output devices on vg, a replica-closed vg loop, larger Cf): 11.07 to 14.25 us.
+2. The slow vg loop with W/L 4/36 units (`signoff sim ... settling`, 2026-12-25, commit
+   105836e): 7.74 us, but the vg loop kept only 6 dB of gain at ss_1v7_125 and 1.9 dB at
+   ff_1v9_125, where vg sat 105 and 114 mV under vdd.
+3. The slow vg loop with W/L 4.5/36 units and the MSB shunt split (R22): 7.64 us in the sign-off
+   run, with the loop's gain 25.5 dB at ss_1v7_125 and 26.1 dB at ff_1v9_125.
+
+## The vg window
+
+vg must be high enough at the cold corners that the units' pinch-off stays above the lines
+(the transfer bench's `pinchoff_margin_v`), and low enough at the hot corners with 1.7 V that
+its driver (the slow output's PMOS stack, and the start-up output while it runs) keeps the
+loop out of its rail. At rest (biasloop, the sign-off run):
+
+| corner | vdd | vg | room under vdd | vg loop's gain | M2's margin |
+|---|---|---|---|---|---|
+VG_TABLE
+
+At the crossings (`make crossings`, CROSSINGS_RUN): CROSSINGS_TEXT
+
+What each option is worth in vg at ss_1v7_125 (ladder sweep and development runs):
+
+- Unit W/L 4/36 -> 4.5/36: vg about 80 mV lower at the hot corners (room 105 -> 186 mV at
+  ss_1v7_125, 114 -> 215 mV at ff_1v9_125, biasloop); pinch-off margin at ss_1v7_m40 0.23 ->
+  0.18 V (ladder sweep corners part: INL 0.14 and systematic DNL 0.23 LSB there, ladder
+  alone).
+- The root target: every 10 mV lower at 125 C lowers vg by about 10 mV (the gate-drive table
+  of `ladder.md`: vg 1.45 -> 1.50 V moves root 0.184 -> 0.204 V at tt) and costs drop-related
+  INL at 0 mV of line offset below 0.16 V of root.
+- Units of nfet_01v8_lvt would lower vg by the VT difference, some 0.1 to 0.15 V; the
+  specification names nfet_01v8 for the units, so it is not taken.
+- A driver that reaches nearer vdd (fewer stacked PMOS in the slow output) gains tens of mV
+  at the hot crossings; not taken in this cut (design review, the reviewer's finding on vg's
+  headroom at the crossings).
+
+## The start-up budget
+
+No vg reservoir: 100 pF from 0 V at the driver's few uA takes about 50 us and 300 pF more
+than 100 us, against the start-up row's 100 us; the slow loop does what a reservoir would
+have done during a step, without the charge. The start-up output (2 uA a side at rest) brings
+vg up within a few microseconds of the bias; the timer (24 nA into 1 pF, three inverters)
+cuts it 20 to 45 us after it is released. It is held (rmp pulled to vss) while vg is more
+than about 0.45 V under vdd, and while the vg loop's pair sees root some 15 mV or more under
+vct, so that a slow vdd ramp or a supply dip keeps or brings back the start-up output until
+the loop is at rest. Without the holds, a 1 ms ramp cut the start-up output at vdd 0.36 to
+1.1 V with vg near 0 V, and the slow output alone then took 130 to 270 us after the ramp to
+bring vg up at ff_1v9_125 (the sign-off run's startup bench: 270 us, limit 100).
+
+Result (STARTUP_RUN): STARTUP_RESULT
+
+## Supply current
+
+idd at tt_1v8_27, code 128: 104.28 uA in the sign-off run (limit 120), so some 15.7 uA are
+left. The slow output takes 60 nA a side, the timer 24 nA, and its hold's two copies about
+0.1 and 0.15 uA at rest; the start-up output's 2 uA a side stop when it is cut.
