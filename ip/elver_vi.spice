@@ -98,26 +98,19 @@ XNC   ncc  na  vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8
 XPCD  pcd  pcd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
 
 * SLOW OUTPUT, ALWAYS ON
-* eight unit devices in series a side, 1/8 of a unit: 60 nA a side at rest and a loop 32
-* times slower than the start-up output's, unity gain near 5 kHz on the units' 28 pF
-* Unit devices, not one small device, keep the mirror in its diode's bin.
+* four unit devices in series a side, 1/4 of a unit: 125 nA a side at rest and a loop 16
+* times slower than the start-up output's (unity gain 2.7 to 3.4 kHz on the units' 37 pF at
+* the hot corners, biasloop); 1/8 of a unit could not lift vg after a 1 ms vdd ramp in time
+* at ff_1v9_125 (223 us). Unit devices, not one small device, keep the mirror in its diode's bin.
 XPS1  ps1  pcd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
 XPS2  ps2  pcd ps1 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
 XPS3  ps3  pcd ps2 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
-XPS4  ps4  pcd ps3 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
-XPS5  ps5  pcd ps4 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
-XPS6  ps6  pcd ps5 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
-XPS7  ps7  pcd ps6 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
-XPS8  vgo  pcd ps7 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
+XPS4  vgo  pcd ps3 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=2 ad=6.96 as=6.96 pd=48.6 ps=48.6
 XNSC  vgo  ib  ns0 vss sky130_fd_pr__nfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XNS1  ns0  nbb ns1 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XNS2  ns1  nbb ns2 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XNS3  ns2  nbb ns3 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XNS4  ns3  nbb ns4 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XNS5  ns4  nbb ns5 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XNS6  ns5  nbb ns6 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XNS7  ns6  nbb ns7 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XNS8  ns7  nbb vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNS4  ns3  nbb vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
 * START-UP OUTPUT
 * x4 in unit devices, 2 uA a side at rest: brings vg up within a few us of the bias
@@ -132,7 +125,7 @@ XNO1  nco  nbb nfs vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8
 XNO2  nco  nbb nfs vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XNO3  nco  nbb nfs vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XNO4  nco  nbb nfs vss sky130_fd_pr__nfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.6 ps=8.6
-* regular VT and L=1: the cut output must leak far less than the slow output's 60 nA at 125 C
+* regular VT and L=1: the cut output must leak far less than the slow output's 125 nA at 125 C
 * (L=0.15 leaked enough at ff_1v9_125 to lift root 14 mV)
 XPFS  pfs  fstb vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XNFS  nfs  fst  vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -90,12 +90,14 @@ temperature.
   about vdd / 2, so that a slow vdd ramp does not cut the start-up output at 0.7 V with vg
   still near 0 V (a 1 ms ramp did, and the simulation of it at ss_1v7_125 then crawled at
   nanosecond steps), and a supply dip that takes vg down re-arms it. From then on only the slow
-  output drives vg: eight unit devices in series a side, 1/8 of a unit, 60 nA at rest, so
-  that the loop's gain-bandwidth falls 32 times (crossover 0.8 to 3.5 kHz, biasloop). During
+  output drives vg: four unit devices in series a side, 1/4 of a unit, 125 nA at rest, so
+  that the loop's gain-bandwidth falls 16 times (crossover 2.7 to 3.4 kHz at the hot corners,
+  biasloop); at 1/8 of a unit it could not lift vg in time after a 1 ms vdd ramp at
+  ff_1v9_125, where vg's rest lies near vdd. During
   a code step vg then floats on the units' 28 pF of gate and follows the channel, and the
   loop does not answer root's dip, which had set the full-scale rise (`settling.md`). The
   cut switches are regular-VT devices with L = 1 um: with L = 0.15 um their leakage at
-  ff_1v9_125 lifted root by 14 mV against the slow output's 60 nA.
+  ff_1v9_125 lifted root by 14 mV against the slow output's 60 nA (then 1/8 of a unit).
 - **Drain loop.** A symmetrical lvt OTA compares M1's drain x1 with root and drives the
   cascode gate vbc, with 1.8 pF at vbc. M1 and M2 then share one VDS even where root leaves
   saturation at 125 C (design review R15). The transfer bench prints M2's VDS - VDSAT.

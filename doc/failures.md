@@ -434,8 +434,8 @@ benches' (bufloop, biasloop, psrr, noise) converge at every corner (the whole ru
      loop's speed is now set at its output, and the pair keeps its 1 uA tail.
   2. The slow output as one small device a side (1/8 of a unit's W). Its mirror ratio was off
      because it sat in another model bin than the mirror's diode, so the output's two sides
-     did not balance at rest. Fix: eight unit devices in series a side (the netlist's slow
-     output), each in the diode's bin.
+     did not balance at rest. Fix: unit devices in series a side (eight then, four now; see
+     6), each in the diode's bin.
   3. The start-up output's cut switches at L = 0.15 um: their leakage at ff_1v9_125 lifted
      root by 14 mV against the slow output's 60 nA. Fix: regular-VT switches at L = 1 um.
   4. With the slow output in, vg's room under vdd at the hot corners with W/L 4/36 units was
@@ -445,6 +445,25 @@ benches' (bufloop, biasloop, psrr, noise) converge at every corner (the whole ru
      loop gain 25.5 dB at ss_1v7_125, 215 mV and 26.1 dB at ff_1v9_125 (`signoff sim
      signoff/elver.toml biasloop`, this cut). The price is 0.18 V of pinch-off margin at
      ss_1v7_m40 instead of 0.23 V, and 12 % more unit area (`ladder.md`).
-- Result: the rise at ss_1v7_125 7.64 us, tt 4.24 us on the drawn ladder (`signoff sim
-  signoff/elver.toml settling --corner ss_1v7_125,tt_1v8_27`, this cut); the budget and the
-  other corners are in the settling note (`settling.md`).
+  5. On a 1 ms vdd ramp the timer's ramp follows vdd, so the start-up output was cut as soon
+     as the inverters worked (vdd 0.36 to 1.1 V) with vg near 0 V; the slow output alone then
+     lifted vg. The sign-off run (2026-12-25 from 23:57 UTC) read startup 270 us at
+     ff_1v9_125 (limit 100), and at ss_1v7_125 the 1 ms ramp did not finish in 90 minutes:
+     after the cut at vdd 0.73 V ngspice crawled at time steps of about 1 ns (development
+     deck to 0.432 ms with every node saved). Tried: (a) the ramp held at vss while vg is
+     under about vdd / 2 (a long inverter on vg and a pull-down on the ramp): the crawl went
+     (the 1 ms ramp at ss_1v7_125 in about a minute, startup 74 us), but ff_1v9_125 still
+     read 223 us, since vg passes vdd / 2 while vdd is near 1 V; (b) besides (a), a hold from
+     the loop's state (a copy of each side of the vg loop's pair compared, the ramp pulled
+     down while root was more than some 15 mV under vct) and a skewed inverter (vg more than
+     0.45 V under vdd): fresh operating points at ss_1v7_125 and ss_1v7_m40 failed
+     (transient op, time step too small) and at ff_1v9_125 the settling bench's output was
+     not settled at its end, so it was dropped; (c) (a) with the 1.5 pF of the timer cut to
+     1 pF: ff_1v9_125 still 232 us. Fix: (a) with the slow output at 1/4 of a unit (four
+     devices in series, 125 nA a side), which lifts vg in time: startup 63 us at ff_1v9_125
+     (16 us on the 1 ms ramp) and 74 us at ss_1v7_125, the rise 7.62 us at ss_1v7_125
+     (`signoff sim signoff/elver.toml startup settling biasloop --corner
+     ff_1v9_125,ss_1v7_125`, development clone of this cut).
+  6. The slow output at 1/4 of a unit puts the vg loop's crossover at 2.7 to 3.4 kHz at the
+     hot corners (biasloop), twice that at 1/8, with the same 92 to 93 deg of margin.
+- Result: in the settling note (`settling.md`), from the clean-clone run that the README names.

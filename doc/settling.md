@@ -6,7 +6,7 @@ bound the fix: vg's window, the start-up and the supply current. Design review R
 are its findings. Each figure names the run that made it. "The sign-off run" is `signoff run
 signoff/elver.toml` in the working checkout on 2026-12-25 from 23:57 UTC (W/L 4.5/36 units,
 the MSB shunt split, the slow vg loop, the timer before its holds); "the budget run" is
-`python3 dev/settling_budget.py` (BUDGET_RUN); "the settling run" is `signoff sim
+`python3 dev/settling_budget.py` of 2026-12-25 (below); "the settling run" is `signoff sim
 signoff/elver.toml settling` at the five corners on the design as committed (SETTLING_RUN).
 
 ## What sets the rise
@@ -34,27 +34,65 @@ None of them is a design. The step is 0 -> 255, 100 us after a power-up from vdd
 100 kOhm || 50 pF, on the schematic ladder; the rise is read to 0.5 LSB of the operating
 point at code 255. "fast vg" is the third cut's vg loop (the start-up output never cut).
 
-BUDGET_TABLE
+The table below is from the budget run of 2026-12-25 on the design of commit cb139fa (units
+W/L 4/36 without the MSB split, the slow output at 1/8 of a unit), at ss_1v7_125 and tt; the
+rise in us to 0.5 LSB:
+
+| change from the design | ss_1v7_125 | tt_1v8_27 |
+|---|---|---|
+| none (the design) | 7.57 | 4.05 |
+| vg loop kept fast (the third cut) | 11.98 | 10.23 |
+| fast loop cut, vg held by a fixed source through 3 kOhm | 9.41 | 6.56 |
+| the same through 10 kOhm | 9.53 | 5.27 |
+| the same through 30 kOhm | 8.10 | 6.16 |
+| fast loop cut, vg follows vsum (ideal bootstrap) | 7.88 | 4.44 |
+| fast loop, 100 pF from vg to vss | 12.26 | 4.99 |
+| fast loop, M2 an ideal sink of its rest current | 12.63 | 10.36 |
+| fast loop cut, M2 ideal and vg held (3 kOhm) | 6.43 | 6.01 |
+| fast loop, buffer an ideal single-pole amplifier of 1 MHz | 11.79 | 10.93 |
+| the same, 3 MHz | 9.81 | 8.75 |
+| the same, 10 MHz | 7.26 | 6.42 |
+| fast loop cut, 10 MHz amplifier and vg held | 3.23 | 2.24 |
+| fast loop, units of a quarter of the area (same W/L) | 6.65 | 5.30 |
+| fast loop, units of 56 % of the area | 8.77 | 7.54 |
+| fast loop, drain loop 4 times slower (7.2 pF at vbc) | 12.02 | 10.17 |
+| the design, drain loop 4 times slower | 8.93 | 4.38 |
+| the design, drain loop 2 and 4 times faster (*) | 7.35 and 7.27 | not run |
+| the design, M2 an ideal sink | 4.03 | 3.00 |
+| the design, buffer an ideal 10 MHz amplifier | 3.76 | 3.14 |
+| the design, units of 56 % of the area | 7.67 | 3.78 |
+| the design, Cf 4.1 pF (6.1 pF) (*) | 6.99 (8.15) | not run |
+
+(*) development decks of the same day outside the script, the same step and reading; the
+script now holds these variants too.
+
+The lowest vsum was about 430 mV in every line with the design's buffer; the lowest root
+came within 5 mV of M2's VDSAT at rest at ss_1v7_125. Cf 4.1 pF deepens vsum's dip and
+overshoots 32 mV. `dev/settling_budget.py` holds these variants (the units' lines now at the
+product's W/L 1/8) for a rerun on the current design.
 
 Reading:
 
-- vg's loop was the largest single term. Cutting its answer during the step is worth what
-  the "fast vg" lines lose against the design's. The ideal alternatives (vg held through a
+- vg's loop was the largest single term: the design gains 4.4 us at ss_1v7_125 and 6.2 us
+  at tt over the fast loop. The ideal alternatives (vg held through a
   few kOhm, vg bootstrapped to vsum, 100 pF on vg) buy less than the slow loop does, and each
   costs a reservoir or a follower that the design does not have.
 - M2's knee is the next term: the design with M2 an ideal sink of its rest current gains
-  DESIGN_M2_GAIN. An M2 with more margin at 125 C needs root higher (less drop over the
+  3.5 us at ss_1v7_125 (7.57 -> 4.03) and 1.1 us at tt. An M2 with more margin at 125 C needs root higher (less drop over the
   ladder, more INL per mV of line offset, `ladder.md`) or M2 wider (more gate on din and a
   slower V-to-I loop); neither is taken here.
 - The buffer's speed: a 10 MHz single-pole amplifier with the design's vg gains
-  DESIGN_AMP_GAIN. The buffer's crossover can only grow within its current: code 0 with
+  3.8 us at ss_1v7_125 and 0.9 us at tt. The buffer's crossover can only grow within its current: code 0 with
   200 pF at ff_1v9_125 has 56.0 deg (the sign-off run's pm_buffer), so about 1.2 times
   today's crossover at the same 50 deg margin, worth well under a microsecond.
-- The unit area: quarter-area units gain DESIGN_UNIT2_GAIN, 57 % area DESIGN_UNIT3_GAIN. The
-  ladder sweep's mismatch run (below) shows what the area buys.
-- Cf: 4.1 pF and 6.1 pF (MIM 45 x 45 and 55 x 55 against 50 x 50) give CF4 and CF6 us.
-- The drain loop: 4 times slower (7.2 pF at vbc) DRAIN_SLOW, 4 times faster (0.45 pF)
-  DRAIN_FAST us.
+- The unit area: with the design's vg loop, units of 56 % of the area gain 0.3 us at tt and
+  lose 0.1 us at ss_1v7_125; with the fast loop a quarter of the area gained 5.3 us at
+  ss_1v7_125. The ladder sweep's mismatch run (below) shows what the area buys.
+- Cf: 4.1 pF and 6.1 pF (MIM 45 x 45 and 55 x 55 against 50 x 50) give 6.99 and 8.15 us at
+  ss_1v7_125; 4.1 pF would take 0.6 us at the price of a deeper dip and 32 mV of overshoot,
+  and the buffer's phase margin was sized with 5.05 pF, so Cf stays.
+- The drain loop: 4 times slower (7.2 pF at vbc) costs 1.4 us at ss_1v7_125; 2 and 4 times
+  faster gain 0.2 and 0.3 us, not worth its margin (78.5 deg at ss_1v7_125, biasloop).
 
 ## Unit area against DNL
 
@@ -78,7 +116,7 @@ because vg's window, not the rise, is now the tighter constraint.
 
 ## The fix chosen
 
-1. **vg's loop slow after start-up** (`design.md`, V-to-I, "vg loop"): a slow output of 1/8
+1. **vg's loop slow after start-up** (`design.md`, V-to-I, "vg loop"): a slow output of 1/4
    unit always on and the start-up output cut by a timer, so that vg floats on the units' gate
    capacitance through a step and the loop does not answer root's dip.
 2. **Units of W/L 4.5/36** in place of 4/36, for vg's room (the window below).
@@ -145,5 +183,5 @@ Result (STARTUP_RUN): STARTUP_RESULT
 ## Supply current
 
 idd at tt_1v8_27, code 128: 104.28 uA in the sign-off run (limit 120), so some 15.7 uA are
-left. The slow output takes 60 nA a side, the timer 24 nA, and its hold's two copies about
-0.1 and 0.15 uA at rest; the start-up output's 2 uA a side stop when it is cut.
+left. The slow output takes 125 nA a side and the timer 24 nA; the start-up output's 2 uA a side
+stop when it is cut.
