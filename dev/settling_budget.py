@@ -20,35 +20,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from elver.measure import HALF_LSB_V, read_columns  # noqa: E402
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
+sys.path.insert(0, os.path.join(ROOT, "dev"))
+from op_states import CORNERS, header  # noqa: E402  (the corner's model header, as the benches load it)
+
 OUT = os.path.join(ROOT, "build", "dev", "settling_budget")
 CELLS = ("elver_bias", "elver_vi", "elver_rnet", "elver_ladder", "elver_drv", "elver_buf", "elver_dac")
-# process, vdd, temperature, resistor and capacitor corner, as signoff/elver.limits.toml names them
-CORNERS = {
-    "tt_1v8_27": ("tt", 1.8, 27, "nom"),
-    "ss_1v7_m40": ("ss", 1.7, -40, "high"),
-    "ss_1v7_125": ("ss", 1.7, 125, "high"),
-    "ff_1v9_m40": ("ff", 1.9, -40, "low"),
-    "ff_1v9_125": ("ff", 1.9, 125, "low"),
-}
 STEP = 100e-6
 SPAN = 40e-6
 UNIT = "W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58"
-
-
-def header(corner):
-    process, vdd, temp, rc = CORNERS[corner]
-    rescap = "res_typical__cap_typical" if rc == "nom" else f"res_{rc}__cap_{rc}"
-    lines = [f"* settling budget at {corner}"]
-    lines += [f".param {p}=1" for p in ("corner_factor", "process_mc_factor", "mismatch_factor")]
-    lines += [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0"]
-    for f in (f"parameters_fet_{process}", f"parameters_res_{rc}", f"parameters_cap_{rc}", "models_global",
-              "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"):
-        lines.append(f".include {KIT}/continuous/{f}.spice")
-    lines += [f".include {KIT}/corners/{process}.spice", f".include {KIT}/corners/{process}/specialized_cells.spice",
-              f".include {KIT}/rescap/{rescap}.spice", f".include {KIT}/rescap/{rescap}__lin.spice",
-              ".option reltol=1e-5", f".temp {temp}", f".param vdd={vdd} vline=0.5 vset=0.6"]
-    return "\n".join(lines) + "\n"
 
 
 def cells(edits):

@@ -170,7 +170,7 @@ a row names another run, results are from `signoff run signoff/elver.toml` and `
    * - R24
      - (Reviewer of the vg redesign, from here on.) On a 1 ms vdd ramp the timer's ramp follows vdd and the start-up output is cut at vdd 0.36 to 1.1 V with vg near 0 V; the slow output alone then takes vg up: startup 270 us at ff_1v9_125 (limit 100), 262 to 336 us at ff_1v9_125 and ff_1v7_125 on the schematic.
      - high
-     - The timer's ramp held at vss while vg is under about vdd / 2. It removes the cut at 0.7 V (and the simulation's crawl at ss_1v7_125), but at ff_1v9_125 vg is released at about vdd / 2 and the cut still comes before vdd is up: 223 us. Holds from the loop's state (a current comparison of the pair's sides) failed to converge at the ss corners and were dropped (doc/failures.md 18).
+     - The timer's ramp held at vss while vg is under about vdd / 2, which removes the cut at 0.7 V (and the simulation's crawl at ss_1v7_125), and the slow output at 1/4 of a unit, which lifts vg in time after the cut: alone, the hold left 223 us at ff_1v9_125. Holds from the loop's state (a current comparison of the pair's sides) failed to converge at the ss corners and were dropped (doc/failures.md 18).
      - the startup row (10 us and 1 ms ramps at codes 0, 128, 255, every corner)
      - R24_RESULT
    * - R25

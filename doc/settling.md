@@ -66,7 +66,20 @@ rise in us to 0.5 LSB:
 (*) development decks of the same day outside the script, the same step and reading; the
 script now holds these variants too.
 
-The lowest vsum was about 430 mV in every line with the design's buffer; the lowest root
+Four lines rerun on the current design (`python3 dev/settling_budget.py --only design fast_vg
+design_m2 design_amp10m`, 2026-12-26 from 02:29 UTC, commit 5daaa95: W/L 4.5/36 units, the MSB
+shunt split, the slow output at 1/4 of a unit):
+
+| change from the design | ss_1v7_125: rise (us), lowest vsum, overshoot, vg's excursion | tt_1v8_27: the same |
+|---|---|---|
+| none (the design) | 7.43, 430 mV, 24 mV, -51 mV | 4.20, 426 mV, 8 mV, -55 mV |
+| vg loop kept fast | 13.30, 430 mV, 32 mV, -47 mV | 10.54, 427 mV, 29 mV, -50 mV |
+| M2 an ideal sink of its rest current | 4.01, 426 mV, 0 mV, -60 mV | 2.93, 424 mV, 0 mV, -60 mV |
+| buffer an ideal 10 MHz amplifier | 3.96, 481 mV, -1 mV, +14 mV | 3.13, 475 mV, 0 mV, -17 mV |
+
+At ss_1v7_125 root's lowest value in the design's step lies 8 mV above M2's VDSAT at rest
+(+69 mV at tt); with M2 ideal it would go 12 mV under it. The lowest vsum was about 430 mV in
+every line with the design's buffer; the lowest root
 came within 5 mV of M2's VDSAT at rest at ss_1v7_125. Cf 4.1 pF deepens vsum's dip and
 overshoots 32 mV. `dev/settling_budget.py` holds these variants (the units' lines now at the
 product's W/L 1/8) for a rerun on the current design.
@@ -74,7 +87,7 @@ product's W/L 1/8) for a rerun on the current design.
 Reading:
 
 - vg's loop was the largest single term: the design gains 4.4 us at ss_1v7_125 and 6.2 us
-  at tt over the fast loop. The ideal alternatives (vg held through a
+  at tt over the fast loop (5.9 and 6.3 us on the current design). The ideal alternatives (vg held through a
   few kOhm, vg bootstrapped to vsum, 100 pF on vg) buy less than the slow loop does, and each
   costs a reservoir or a follower that the design does not have.
 - M2's knee is the next term: the design with M2 an ideal sink of its rest current gains
@@ -97,7 +110,7 @@ Reading:
 ## Unit area against DNL
 
 `make ladder-sweep` (the ladder alone, `build/ladder_sweep/area.csv`, 30 fixed-seed samples
-at tt_mm, W/L 1/8 as the product's; run of 2026-12-26 from 00:36 UTC on this ladder):
+at tt_mm, W/L 1/8 as the product's; run of 2026-12-26 from 00:41 UTC on this ladder):
 
 | unit | area | worst DNL of 30 | mean | sigma |
 |---|---|---|---|---|
@@ -120,7 +133,8 @@ because vg's window, not the rise, is now the tighter constraint.
    unit always on and the start-up output cut by a timer, so that vg floats on the units' gate
    capacitance through a step and the loop does not answer root's dip.
 2. **Units of W/L 4.5/36** in place of 4/36, for vg's room (the window below).
-3. **The timer held while the loop is far from balance** (the start-up budget below).
+3. **The timer's ramp held while vg is under about vdd / 2, and the slow output at 1/4 of a
+   unit** (the start-up budget below).
 
 Result (SETTLING_RUN): SETTLING_RESULT
 
@@ -171,12 +185,14 @@ No vg reservoir: 100 pF from 0 V at the driver's few uA takes about 50 us and 30
 than 100 us, against the start-up row's 100 us; the slow loop does what a reservoir would
 have done during a step, without the charge. The start-up output (2 uA a side at rest) brings
 vg up within a few microseconds of the bias; the timer (24 nA into 1 pF, three inverters)
-cuts it 20 to 45 us after it is released. It is held (rmp pulled to vss) while vg is more
-than about 0.45 V under vdd, and while the vg loop's pair sees root some 15 mV or more under
-vct, so that a slow vdd ramp or a supply dip keeps or brings back the start-up output until
-the loop is at rest. Without the holds, a 1 ms ramp cut the start-up output at vdd 0.36 to
-1.1 V with vg near 0 V, and the slow output alone then took 130 to 270 us after the ramp to
-bring vg up at ff_1v9_125 (the sign-off run's startup bench: 270 us, limit 100).
+cuts it 30 to 65 us after it is released. Its ramp is held at vss while vg is under about
+vdd / 2, so that a slow vdd ramp does not cut the start-up output at 0.7 V, and a dip that
+takes vg that far down re-arms it. Without the hold, a 1 ms ramp cut the start-up output at
+vdd 0.36 to 1.1 V with vg near 0 V, and the slow output alone then took up to 270 us after
+the ramp to bring vg up at ff_1v9_125 (the sign-off run's startup bench, limit 100 us). With
+the hold, vg still passes vdd / 2 while vdd is near 1 V, so the cut still comes during the
+ramp; the slow output at 1/4 of a unit (125 nA a side, twice the 1/8 of the first slow cut)
+then lifts vg in time: 63 us at ff_1v9_125 against 223 us at 1/8 (failures note 18).
 
 Result (STARTUP_RUN): STARTUP_RESULT
 
