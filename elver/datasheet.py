@@ -393,10 +393,10 @@ def plot_inl_dnl(run, corners, worst_sample, path):
 
 def settling_steps(folder):
     """Rise and fall of run 1 of the settling bench: for each, time after the b7 edge, the
-    output, and the final value (the output just before the next b0 edge), as elver.post
-    reads them."""
+    output, the final value (the output just before the next b0 edge), as elver.post reads
+    them, and vsum and vg over the same window."""
     t, cols = measure.read_columns(os.path.join(folder, "settling.dat"), len(post.SETTLING_COLS))
-    out, b7, b0 = (cols[column(post.SETTLING_COLS, name)] for name in ("out", "b7", "b0"))
+    out, b7, b0, vsum, vg = (cols[column(post.SETTLING_COLS, name)] for name in ("out", "b7", "b0", "vsum", "vg"))
     level = (max(b7) + min(b7)) / 2
     edges = post._edges(t, b7, level)
     b0_edges = post._edges(t, b0, level)
@@ -414,17 +414,25 @@ def settling_steps(folder):
         window = [i for i in idx if t[i] >= te]
         if len(window) < 3:
             raise MeasureError(f"{folder}: too few points after the {name} edge")
-        steps[name] = ([(t[i] - te) * 1e6 for i in idx], [out[i] for i in idx], out[window[-1]])
+        steps[name] = ([(t[i] - te) * 1e6 for i in idx], [out[i] for i in idx], out[window[-1]],
+                       [vsum[i] for i in idx], [vg[i] for i in idx])
     return steps
 
 
 def plot_settling(run, corner, figures, path):
     plt = _pyplot()
     steps = settling_steps(run_dir(run, "settling", corner))
-    figure, axes = plt.subplots(2, 2, figsize=(6.4, 4.2), sharex="col")
+    figure, axes = plt.subplots(3, 2, figsize=(6.4, 5.8), sharex="col")
     for k, name in enumerate(("rise", "fall")):
-        t, v, final = steps[name]
-        top, bottom = axes[0][k], axes[1][k]
+        t, v, final, vsum, vg = steps[name]
+        top, bottom, nodes = axes[0][k], axes[1][k], axes[2][k]
+        # vsum and vg against their values just before the edge: the mechanism of the rise
+        rest = max(i for i, x in enumerate(t) if x <= 0)
+        nodes.plot(t, [1e3 * (x - vsum[rest]) for x in vsum], color="C1", label="vsum")
+        nodes.plot(t, [1e3 * (x - vg[rest]) for x in vg], color="C4", label="vg")
+        nodes.set_ylabel("from rest (mV)")
+        nodes.legend(loc="lower right", fontsize=7)
+        nodes.grid(alpha=0.3)
         top.plot(t, v, color="C0")
         top.set_title(f"{name}: code {'0 to 255' if name == 'rise' else '255 to 0'}, {corner}")
         top.set_ylabel("out (V)")
@@ -433,7 +441,7 @@ def plot_settling(run, corner, figures, path):
         bottom.axhspan(-half, half, color="C2", alpha=0.25, label="+-0.5 LSB")
         bottom.set_ylim(-8 * half, 8 * half)
         bottom.set_ylabel("out - final (mV)")
-        bottom.set_xlabel("time after the code edge (us)")
+        nodes.set_xlabel("time after the code edge (us)")
         ts = figures.get(name)
         if ts is not None:
             for ax in (top, bottom):
@@ -765,15 +773,21 @@ def section_settling(s):
         marks["fall"] = fall["corners"][slowest]
     plot_settling(s.run, slowest, marks, s.plot("settling.png"))
     figures = printed(os.path.join(run_dir(s.run, "settling", slowest), "post.log"))
-    rows = [(name, number(figures[f"{name}_us"]),
-             number(figures[f"{name}_slew_us"]) if f"{name}_slew_us" in figures else "not printed")
+    def given(key, scale=1.0):
+        return number(scale * figures[key]) if key in figures else "not printed"
+    rows = [(name, number(figures[f"{name}_us"]), given(f"{name}_slew_us"),
+             given(f"{name}_vsum_min_v", 1e3), given(f"{name}_vg_exc_mv"))
             for name in ("rise", "fall", "mid", "c85", "hold") if f"{name}_us" in figures]
     return ("## Settling\n\n" + s.image("settling.png", "Settling after full-scale steps") +
             f"Full-scale steps at {slowest}, the corner with the slowest rise, into 100 kOhm || 50 pF, "
             "from the settling bench's first run. The dashed line is the row's settling time, from the "
             "50 % point of the code edge until the output stays within +-0.5 LSB of its final value. "
+            "The lowest panels show the summing node vsum and the ladder's gate vg against their values "
+            "just before the edge: vsum's dip while the buffer answers, and vg following the ladder's "
+            "channel while its slow loop does not answer (design note, V-to-I). "
             f"The bench's figures at {slowest}:\n\n" +
-            md_table(("step", "settled (us)", "slewing, to 10 % of the step (us)"), rows) +
+            md_table(("step", "settled (us)", "slewing, to 10 % of the step (us)", "lowest vsum (mV)",
+                      "vg's largest excursion from rest (mV)"), rows) +
             "mid is code 127 to 128, c85 code 255 to 85, and hold the full-scale rise after an endless "
             "hold at code 0, judged against the operating point at code 255.\n\n")
 
