@@ -8,6 +8,7 @@ Vline vline 0 {vline}
 Vset  vset 0 {vset}
 Vcode code 0 128
 .include $ROOT/benches/code.inc
+.include $ROOT/benches/settled.inc
 Xdac vdd 0 vref vline vset b7 b6 b5 b4 b3 b2 b1 b0 out elver_dac
 Rload out 0 100k
 Cload out 0 50p

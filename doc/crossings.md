@@ -2,68 +2,73 @@
 
 Each block's shortest bench ran once, outside CI, at the crossings that the ranges allow
 (`make crossings`: `signoff sim benches/crossings.toml driver biasloop bufloop transfer
-startup --samples 0` on the second cut, 2026-12-25). Slow devices at 1.9 V and -40 C; fast
-devices at 1.7 V and both temperatures; passives against transistors (slow devices with low
-R and C, fast devices with high R and C, each at 1.7 V and both temperatures). The figures
-are those that each run printed (its post.log). The benches judge: elver_drv (driver,
-mbb_overlap), elver_vi and elver_bias's loops (biasloop, pm_bias), elver_buf (bufloop,
-pm_buffer), the ladder and the resistor network (transfer: inl, out_zero, out_full) and
-elver_bias's start-up (startup).
+startup --samples 0`, 2026-12-26 from 02:28 UTC, on commit 5daaa95: W/L 4.5/36 units, the
+MSB shunt split, the slow vg loop with the slow output at 1/4 of a unit and the timer's hold).
+Slow devices at 1.9 V and -40 C; fast devices at 1.7 V and both temperatures; passives
+against transistors (slow devices with low R and C, fast devices with high R and C, each at
+1.7 V and both temperatures). The figures are those that each run printed (its run.log and
+post.log). The benches judge: elver_drv (driver, mbb_overlap), elver_vi and elver_bias's
+loops (biasloop, pm_bias), elver_buf (bufloop, pm_buffer), the ladder and the resistor network
+(transfer: inl, out_zero, out_full) and elver_bias's start-up (startup).
 
 | crossing | bench | figure | limit | met |
 |---|---|---|---|---|
-| ss_1v9_m40 | driver | overlap 0.62 ns | >= 0.05 ns | yes |
-| ss_1v9_m40 | biasloop | pm 67.6 deg | >= 50 deg | yes |
-| ss_1v9_m40 | bufloop | pm 74.2 deg (200 pF), 123.1 deg (10 pF) | >= 50 deg | yes |
-| ss_1v9_m40 | transfer | INL 0.074 LSB, out 0.5000 / 1.4953 V | 1.0 LSB, windows | yes |
-| ss_1v9_m40 | startup | 54.6 us | <= 100 us | yes |
-| ff_1v7_125 | driver | overlap 0.67 ns | >= 0.05 ns | yes |
-| ff_1v7_125 | biasloop | no figure: the vg loop's gain at 1 Hz is 0.23, vg 1.640 V at its rail, M2 10 mV out of saturation | >= 50 deg | no (listed) |
-| ff_1v7_125 | bufloop | pm 54.9 deg (200 pF), 103.7 deg (10 pF) | >= 50 deg | yes |
-| ff_1v7_125 | transfer | INL 0.120 LSB, out 0.5003 / 1.4878 V | 1.0 LSB, windows | yes |
-| ff_1v7_125 | startup | 905 us (1 ms ramp; 46 to 48 us after the 10 us ramp) | <= 100 us | no (as at the corners) |
-| ff_1v7_m40 | driver | overlap 0.57 ns | >= 0.05 ns | yes |
-| ff_1v7_m40 | biasloop | pm 70.6 deg | >= 50 deg | yes |
-| ff_1v7_m40 | bufloop | pm 60.5 deg (200 pF), 114.3 deg (10 pF) | >= 50 deg | yes |
-| ff_1v7_m40 | transfer | INL 0.140 LSB, out 0.5000 / 1.4950 V | 1.0 LSB, windows | yes |
-| ff_1v7_m40 | startup | 1623 us (1 ms ramp) | <= 100 us | no (as at the corners) |
-| ss_lowrc_1v7_m40 | driver | overlap 0.78 ns | >= 0.05 ns | yes |
-| ss_lowrc_1v7_m40 | biasloop | no figure: the operating point was found by a transient (vg 0 V), refused | >= 50 deg | no (listed) |
-| ss_lowrc_1v7_m40 | bufloop | no figure: the same refused operating point | >= 50 deg | no (listed) |
-| ss_lowrc_1v7_m40 | transfer | INL 0.206 LSB, DNL 0.41 LSB without mismatch, out 0.5000 / 1.4951 V | 1.0 LSB, windows | yes |
-| ss_lowrc_1v7_m40 | startup | 1646 us (1 ms ramp) | <= 100 us | no (as at the corners) |
-| ss_lowrc_1v7_125 | driver | overlap 0.91 ns | >= 0.05 ns | yes |
-| ss_lowrc_1v7_125 | biasloop | no figure: the vg loop's gain at 1 Hz is 0.13, vg 1.674 V at its rail, M2 27 mV out of saturation | >= 50 deg | no (listed) |
-| ss_lowrc_1v7_125 | bufloop | pm 54.7 deg (200 pF), 107.1 deg (10 pF) | >= 50 deg | yes |
-| ss_lowrc_1v7_125 | transfer | INL 0.138 LSB, out 0.5003 / 1.4916 V | 1.0 LSB, windows | yes |
-| ss_lowrc_1v7_125 | startup | no figure: ngspice had not finished after 30 minutes (signoff's time-out) | <= 100 us | no (listed) |
-| ff_highrc_1v7_m40 | driver | overlap 0.57 ns | >= 0.05 ns | yes |
-| ff_highrc_1v7_m40 | biasloop | pm 69.5 deg | >= 50 deg | yes |
-| ff_highrc_1v7_m40 | bufloop | pm 72.7 deg (200 pF), 122.9 deg (10 pF) | >= 50 deg | yes |
-| ff_highrc_1v7_m40 | transfer | INL 0.139 LSB, out 0.5000 / 1.4952 V | 1.0 LSB, windows | yes |
-| ff_highrc_1v7_m40 | startup | 1246 us (1 ms ramp) | <= 100 us | no (as at the corners) |
-| ff_highrc_1v7_125 | driver | overlap 0.67 ns | >= 0.05 ns | yes |
-| ff_highrc_1v7_125 | biasloop | pm 73.4 deg | >= 50 deg | yes |
-| ff_highrc_1v7_125 | bufloop | pm 68.1 deg (200 pF), 113.7 deg (10 pF) | >= 50 deg | yes |
-| ff_highrc_1v7_125 | transfer | INL 0.138 LSB, out 0.5004 / 1.4949 V | 1.0 LSB, windows | yes |
-| ff_highrc_1v7_125 | startup | 1993 us (1 ms ramp) | <= 100 us | no (as at the corners) |
+| ss_1v9_m40 | driver | overlap 0.39 ns | >= 0.05 ns | yes |
+| ss_1v9_m40 | biasloop | pm 67.6 deg; vg 1.428 V, 472 mV under vdd, vg loop 43.1 dB; M2 179 mV in saturation | >= 50 deg | yes |
+| ss_1v9_m40 | bufloop | pm 74.0 deg (200 pF), 121.3 deg (10 pF) | >= 50 deg | yes |
+| ss_1v9_m40 | transfer | INL 0.128 LSB, DNL 0.205 LSB without mismatch, out 0.5000 / 1.4951 V | 1.0 LSB, windows | yes |
+| ss_1v9_m40 | startup | 77.9 us | <= 100 us | yes |
+| ff_1v7_125 | driver | overlap 0.42 ns | >= 0.05 ns | yes |
+| ff_1v7_125 | biasloop | no pm figure: the vg loop's gain -5.4 dB (under one), vg 1.618 V, 82 mV under vdd; M2 18.5 mV in saturation; the mirror's ratio error -0.29 % | >= 50 deg | no (ratio held; listed) |
+| ff_1v7_125 | bufloop | pm 55.1 deg (200 pF), 99.5 deg (10 pF) | >= 50 deg | yes |
+| ff_1v7_125 | transfer | INL 0.058 LSB, DNL 0.071 LSB without mismatch, out 0.5001 / 1.4932 V | 1.0 LSB, windows | yes |
+| ff_1v7_125 | startup | 60.5 us | <= 100 us | yes |
+| ff_1v7_m40 | driver | overlap 0.37 ns | >= 0.05 ns | yes |
+| ff_1v7_m40 | biasloop | pm 70.6 deg; vg 1.474 V, 226 mV under vdd, vg loop 36.4 dB; M2 159 mV in saturation | >= 50 deg | yes |
+| ff_1v7_m40 | bufloop | pm 60.6 deg (200 pF), 102.3 deg (10 pF) | >= 50 deg | yes |
+| ff_1v7_m40 | transfer | INL 0.034 LSB, DNL 0.053 LSB without mismatch, out 0.5000 / 1.4949 V | 1.0 LSB, windows | yes |
+| ff_1v7_m40 | startup | 49.9 us | <= 100 us | yes |
+| ss_lowrc_1v7_m40 | driver | overlap 0.50 ns | >= 0.05 ns | yes |
+| ss_lowrc_1v7_m40 | biasloop | pm 69.4 deg; vg 1.556 V, 144 mV under vdd, vg loop 24.9 dB; M2 171 mV in saturation | >= 50 deg | yes |
+| ss_lowrc_1v7_m40 | bufloop | pm 61.6 deg (200 pF), 106.7 deg (10 pF) | >= 50 deg | yes |
+| ss_lowrc_1v7_m40 | transfer | INL 0.026 LSB, DNL 0.034 LSB without mismatch, out 0.5000 / 1.4950 V | 1.0 LSB, windows | yes |
+| ss_lowrc_1v7_m40 | startup | 47.5 us | <= 100 us | yes |
+| ss_lowrc_1v7_125 | driver | overlap 0.57 ns | >= 0.05 ns | yes |
+| ss_lowrc_1v7_125 | biasloop | no pm figure: the vg loop's gain -11.4 dB (under one), vg 1.657 V, 43 mV under vdd; M2 8.3 mV in saturation; the mirror's ratio error -0.15 % | >= 50 deg | no (ratio held; listed) |
+| ss_lowrc_1v7_125 | bufloop | pm 54.9 deg (200 pF), 104.5 deg (10 pF) | >= 50 deg | yes |
+| ss_lowrc_1v7_125 | transfer | INL 0.064 LSB, DNL 0.084 LSB without mismatch, out 0.5001 / 1.4948 V | 1.0 LSB, windows | yes |
+| ss_lowrc_1v7_125 | startup | 53.0 us | <= 100 us | yes |
+| ff_highrc_1v7_m40 | driver | overlap 0.37 ns | >= 0.05 ns | yes |
+| ff_highrc_1v7_m40 | biasloop | pm 69.5 deg; vg 1.353 V, 347 mV under vdd, vg loop 42.8 dB; M2 163 mV in saturation | >= 50 deg | yes |
+| ff_highrc_1v7_m40 | bufloop | pm 72.6 deg (200 pF), 113.3 deg (10 pF) | >= 50 deg | yes |
+| ff_highrc_1v7_m40 | transfer | INL 0.229 LSB, DNL 0.368 LSB without mismatch, out 0.5000 / 1.4950 V | 1.0 LSB, windows | yes |
+| ff_highrc_1v7_m40 | startup | 66.7 us | <= 100 us | yes |
+| ff_highrc_1v7_125 | driver | overlap 0.42 ns | >= 0.05 ns | yes |
+| ff_highrc_1v7_125 | biasloop | pm 73.4 deg; vg 1.433 V, 267 mV under vdd, vg loop 33.5 dB; M2 44 mV in saturation | >= 50 deg | yes |
+| ff_highrc_1v7_125 | bufloop | pm 68.2 deg (200 pF), 105.1 deg (10 pF) | >= 50 deg | yes |
+| ff_highrc_1v7_125 | transfer | INL 0.139 LSB, DNL 0.223 LSB without mismatch, out 0.5002 / 1.4949 V | 1.0 LSB, windows | yes |
+| ff_highrc_1v7_125 | startup | 78.1 us | <= 100 us | yes |
 
-What the crossings found, each listed on `signoff/pending` (not mended in this cut):
+What the crossings found:
 
 - Hot at 1.7 V with a low sheet resistance (ff_1v7_125, ss_lowrc_1v7_125), Iref is high and
-  the ladder's units are slow, so vg needs more than vdd allows: vg sits at its rail, the vg
-  loop has no gain left, root falls and the mirror's output device leaves saturation by 10
-  to 27 mV. The drain loop keeps the mirror's ratio, and the transfer rows still hold there
-  (out_full 1.4878 and 1.4916 V).
-- At ss_lowrc_1v7_m40 the operating point of the AC benches was found only by a transient,
-  with vg at 0 V, and the post scripts refused it. The transfer and startup benches, which
-  start from their own ramp or operating point, ran there.
-- The start-up miss of the 1 ms ramp (the nulling integrator's windup) shows at the
-  crossings as at the corners. At ss_lowrc_1v7_125 the start-up bench's ngspice run did not
-  finish within signoff's 30 minutes and gave no figure.
-
-Rerun at ss_lowrc_1v7_m40 on the circuit with the W=4.5 L=18 units (`signoff sim
-benches/crossings.toml biasloop bufloop --corner ss_lowrc_1v7_m40`): the operating point
-converges by gmin stepping, with no transient op, and the benches give pm_bias 69.3 deg (vg
-1.559 V) and pm_buffer 61.6 deg (200 pF) and 106.3 deg (10 pF). The transient op of the second cut was a simulator's failure, not a second state of the
-circuit (`doc/failures.md` 16).
+  the units are slow, so vg needs more than its driver reaches: vg sits 82 and 43 mV under
+  vdd, the vg loop's gain is under one, and the biasloop bench prints no phase margin there
+  (pm_bias not measured). The drain loop holds the mirror's ratio (error -0.29 and -0.15 %,
+  M2 still 18.5 and 8.3 mV in saturation) and the output windows hold (full scale 1.4932 and
+  1.4948 V, INL 0.058 and 0.064 LSB). This is the issue's fall-back, Iref's ratio held with vg
+  at its rail; vg's room there stays on `signoff/pending` (crossing_vg_rail), and the
+  settling note's vg window gives what each option would be worth. With the W/L 4/36 units
+  of the third cut vg sat at its rail at both (1.640 and 1.674 V) and M2 was 10 to 27 mV out
+  of saturation.
+- At ss_lowrc_1v7_m40 the AC benches' operating point now converges (no transient op):
+  pm_bias 69.4 deg with vg 144 mV under vdd. The transient op of the second cut was the
+  simulator's, not a second state of the circuit (`failures.md` 16).
+- The start-up row is met at every crossing (47.5 to 78.1 us), where the third cut missed it
+  on the 1 ms ramp (905 to 1993 us) and did not finish at ss_lowrc_1v7_125.
+- Cold with high passives (ff_highrc_1v7_m40) the ladder's systematic DNL is 0.368 LSB
+  without mismatch (pinch-off margin 0.157 V, the least of any run), INL 0.229 LSB. The DNL
+  row binds at tt only, but the margin for mismatch there is small; not judged over a
+  mismatch run at that crossing.
+- The reviewer's further cases at the crossings (the timer's cut at ff_1v7_125 on a 10 us
+  ramp and the settling bench there, R26) are not among these shortest benches.

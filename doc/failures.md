@@ -403,6 +403,16 @@ benches' (bufloop, biasloop, psrr, noise) converge at every corner (the whole ru
   the post refused it, so the dnl and line_offset rows had no figure. Fix: the transfer bench
   powers up from vdd = 0 in 10 us, whose operating point needs no homotopy, and reads code 0
   0.1 s later; the specification allows a code read from a transient ("Code sweep").
+- And again with the timer's hold (a pull-down on the timer's ramp while vg is under vdd / 2):
+  the bufloop bench's operating point at ss_1v7_m40, code 85, fell back on a transient op
+  (both loads; `make dac CORNER=ss_1v7_m40` from a fresh clone, and the clean-clone CI run of
+  commit 2f930ac, which was stopped there). In development decks with signoff's start-up file
+  the same op converged by dynamic gmin stepping once the timer's nodes were given nodesets at
+  their state after start-up (the ramp at vdd, the start-up output cut), and with `.option
+  rshunt=1e12`; a weaker pull-down (L = 20) or no hold at all failed. Fix:
+  `benches/settled.inc`, those nodesets, in the four AC benches (bufloop, biasloop, psrr,
+  noise), which judge the DAC after its start-up; the op is still solved, and the posts still
+  refuse a transient op.
 
 ## 17. Supply rejection of 18 to 20 dB at 100 kHz (stretch row psrr)
 
