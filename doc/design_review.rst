@@ -3,9 +3,16 @@ Design review: findings, fixes and the tests that cover them
 
 Findings R1 to R9 come from the review of the architecture before any circuit was drawn,
 R10 to R13 from the first cut, and R14 to R18 from one reviewer's round on the revised
-plan. C1 and C2 are the user's review cases. Each row gives the failing case, its severity,
-the fix or the reason for none, the test or run that covers it, and its result now. Unless
-a row names another run, results are from `signoff run signoff/elver.toml` and `signoff run signoff/ladder.toml` of 2026-12-25 on the third cut (the clean-clone run from 17:27 UTC that the README's table names).
+plan. C1 and C2 are the user's review cases. R19 to R23 come from the review of the third
+cut, and R24 to R33 from one reviewer's round on the vg redesign (a helper given only the
+specification, the design note and the netlists, who ran the benches and development decks
+of its own; its decks are not kept in the repository). Each row gives the failing case, its
+severity, the fix or the reason for none, the test or run that covers it, and its result
+now. Results of R1 to R18, C1 and C2 are from `signoff run signoff/elver.toml` and `signoff
+run signoff/ladder.toml` of 2026-12-25 on the third cut (the clean-clone run from 17:27 UTC),
+except where a row names the CI run; results of R19 on are from the clean-clone CI run of
+commit 83fe9d4, 2026-12-26 from 02:56 UTC, that the README's table names ("the CI run"),
+unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -106,19 +113,19 @@ a row names another run, results are from `signoff run signoff/elver.toml` and `
      - medium
      - A drain loop holds M1's drain at root, so M1 and M2 share one VDS in or out of saturation.
      - out_full at 1.7 V at every corner; transfer prints mirror_margin_v; biasloop prints root, x1 and M2's margin
-     - met except at ff_1v9_125 on 1.7 V, where vg meets its rail, root falls to 0.112 V and M2 leaves saturation by 10 mV; the drain loop keeps the ratio and out_full is 1.4876 V there; at the crossings ff_1v7_125 and ss_lowrc_1v7_125 vg sits at its rail and the vg loop has no gain left (doc/crossings.md, listed on signoff/pending)
+     - met (the CI run): out_full 1.4932 to 1.4962 V at 1.7 V; M2 38 mV or more in saturation at the five corners (biasloop); at the crossings ff_1v7_125 and ss_lowrc_1v7_125 vg is at its driver's reach and M2 18.5 and 8.3 mV in saturation, with the ratio held (R20)
    * - R16
      - Below pinch-off the ladder loads vsum and slows the closed loop at code 255.
      - high
      - Buffer sized for code 255 at the slowest corner (12 uA tail, Cf 5.05 pF); phase margin judged at code 0.
      - settle_rise and settle_fall at every corner; bufloop at codes 0, 85, 128, 255; settling step to code 85 (c85_us)
-     - fall and bufloop met (phase margin 56 deg worst, code 85 at 89 deg or more); step to code 85 settles in 4.4 to 8.9 us; rise missed at tt (10.08 us) and ss_1v7_125 (11.44 us), pending with five attempts (doc/failures.md 10)
+     - met in the CI run (see R19): rise 2.77 to 7.62 us, fall 2.27 to 4.09 us, buffer phase margin 56.0 deg worst (ff_1v9_125, 200 pF)
    * - R17
      - The DNL budget had the wrong sensitivity (139 sigma_u, margin 0.15 to 0.25 V).
      - high
-     - Units of 144 um2 with the pinch-off margin that the falling root keeps; the buffer's random offset held by the nulling loop.
+     - Units of 162 um2 (W/L 4.5/36 since R20) with the pinch-off margin that the falling root keeps; the buffer's random offset held by the nulling loop.
      - dnl over 30 samples; make ladder-sweep, sigma of the worst DNL against unit area
-     - met: DNL 0.28 LSB worst of 30 with the buffer's random offset included
+     - met (the CI run): DNL 0.227 LSB worst of 30 at tt with the buffer's random offset included, 0.202 LSB at ff_1v9_125 (dnl_fast)
    * - R18
      - A 1 mV offset from the pair alone would put pF on vsum and slow the loop.
      - high
@@ -142,13 +149,13 @@ a row names another run, results are from `signoff run signoff/elver.toml` and `
      - high
      - vg's loop slow after start-up (a slow output of 1/8 unit always on, the start-up output cut by a timer), so that vg floats on the units' gate through a step; units of W/L 4.5/36 for vg's room (R20). Budgets in doc/settling.md.
      - settle_rise and settle_fall at every corner on the drawn ladder; the settling bench prints each step's lowest vsum and vg's excursion (rise_vsum_min_v, rise_vg_exc_mv); dev/settling_budget.py (development decks with ideal elements, doc/settling.md)
-     - R19_RESULT
+     - met (the CI run): rise 2.77 to 7.62 us (ss_1v7_125), fall 2.27 to 4.09 us, on the drawn ladder; lowest vsum 424 to 430 mV and vg's excursion -50.6 to -54.7 mV in the rise; budget and three recorded attempts in doc/settling.md
    * - R20
      - vg has no room at hot corners with low supply: at its rail at ff_1v7_125 and ss_lowrc_1v7_125, the vg loop without gain, M2 out of saturation.
      - high
      - Units of W/L 4.5/36 (vg some 80 mV lower); the biasloop bench prints vg's room, the mirror's ratio error, and no phase margin for a loop without gain.
      - biasloop at every corner (vg_room_mv, gain_vg_db, m2_margin_v, mirror_ratio_err_pct); make crossings (doc/crossings.md)
-     - R20_RESULT
+     - met at the five corners (the CI run): vg 188 to 421 mV under vdd, the vg loop 25.6 to 41.7 dB and 90 to 93 deg; at the crossings ff_1v7_125 and ss_lowrc_1v7_125 vg is 82 and 43 mV under vdd and the loop without gain, with the mirror's ratio held (-0.29 and -0.15 %) and the output windows met (make crossings, doc/crossings.md); listed on signoff/pending (crossing_vg_rail)
    * - R21
      - Start-up is judged without mismatch; the buffer's fast-pair offset stays uncorrected for about 2.5 ms after power-up.
      - medium
@@ -160,19 +167,19 @@ a row names another run, results are from `signoff run signoff/elver.toml` and `
      - medium
      - The MSB shunt as R + R (four units), so that no unit takes the whole drop; switches halving with the bit from W=40 to W=10 (doc/ladder.md, doc/failures.md 15).
      - own row dnl_fast (30 mismatch samples at ff_1v9_125, 0.5 LSB) beside the locked dnl row at tt; the ladder's own sign-off
-     - R22_RESULT
+     - met (the CI run): dnl_fast 0.043 to 0.202 LSB over 30 samples at ff_1v9_125 (0.46 before), DNL at tt 0.051 to 0.227 LSB over 30 samples; the ladder's own sign-off passes with the strap fault caught (2.8 to 4.0 LSB)
    * - R23
      - Operating points that only a transient finds (ss_1v7_m40; the AC benches at ss_lowrc_1v7_m40).
      - medium
      - No second DC state in the supply range (candidate states held and released, dev/op_states.py); the fall-backs are ngspice's homotopy stalling on nA-level nodes (doc/failures.md 16). The transfer bench now powers up from vdd = 0 and reads code 0 after 0.1 s, since a mismatch sample at tt fell back again on the W/L 4.5/36 units. Below 1.3 V of vdd (outside the range) the vg loop has two states, which a rising supply passes.
      - python3 dev/op_states.py at ss_1v7_m40 and ss_lowrc_1v7_m40; the startup bench at every corner; every bench's post refuses a transient op
-     - R23_RESULT
+     - met: one DC state from 1.3 V up at ss_1v7_m40 and ss_lowrc_1v7_m40 (doc/failures.md 16); in the CI run no bench's operating point fell back on a transient op (the posts refuse one), after the transfer bench's power-up and the AC benches' timer nodesets (benches/settled.inc); the biasloop bench under mismatch is R32
    * - R24
      - (Reviewer of the vg redesign, from here on.) On a 1 ms vdd ramp the timer's ramp follows vdd and the start-up output is cut at vdd 0.36 to 1.1 V with vg near 0 V; the slow output alone then takes vg up: startup 270 us at ff_1v9_125 (limit 100), 262 to 336 us at ff_1v9_125 and ff_1v7_125 on the schematic.
      - high
      - The timer's ramp held at vss while vg is under about vdd / 2, which removes the cut at 0.7 V (and the simulation's crawl at ss_1v7_125), and the slow output at 1/4 of a unit, which lifts vg in time after the cut: alone, the hold left 223 us at ff_1v9_125. Holds from the loop's state (a current comparison of the pair's sides) failed to converge at the ss corners and were dropped (doc/failures.md 18).
      - the startup row (10 us and 1 ms ramps at codes 0, 128, 255, every corner)
-     - R24_RESULT
+     - met (the CI run): the start-up row 46.6 to 73.6 us at the five corners on 10 us and 1 ms ramps (ff_1v9_125 63.4 us); 47.5 to 78.1 us at the seven crossings (make crossings); 10 ms ramps are R30
    * - R25
      - A mismatch sample latches at power-up: vg at its rail, root at about 8 mV, the mirror's ratio +250 % (sample 5 at ss_1v7_125, ss_1v7_m40, ss_lowrc_1v7_125, ff_1v7_125), the output 0.25 to 0.7 V off. While root sits low during start-up, M1 and M2 are in deep triode and the drain loop's offset sets their ratio; an offset of -10 mV at x1 latches at ss_1v7_125, tt and ss_1v7_m40 (reviewer's decks).
      - high

@@ -4,10 +4,11 @@ An engineering note on the rows settle_rise and settle_fall (10 us each, every c
 drawn ladder extracted with capacitance; the aim is 8 us or less) and the three budgets that
 bound the fix: vg's window, the start-up and the supply current. Design review R19 and R20
 are its findings. Each figure names the run that made it. "The sign-off run" is `signoff run
-signoff/elver.toml` in the working checkout on 2026-12-25 from 23:57 UTC (W/L 4.5/36 units,
-the MSB shunt split, the slow vg loop, the timer before its holds); "the budget run" is
-`python3 dev/settling_budget.py` of 2026-12-25 (below); "the settling run" is `signoff sim
-signoff/elver.toml settling` at the five corners on the design as committed (SETTLING_RUN).
+signoff/elver.toml` in the working checkout on 2026-12-25 from 23:57 UTC, on an intermediate
+design (W/L 4.5/36 units and the MSB shunt split, the slow output still at 1/8 of a unit and
+the timer without its hold); "the budget run" is `python3 dev/settling_budget.py` of
+2026-12-25 (below); "the CI run" is the clean-clone `.ci/run` on commit 83fe9d4, 2026-12-26
+from 02:56 UTC, whose figures the README's table gives. The result sections give the CI run's.
 
 ## What sets the rise
 
@@ -136,7 +137,19 @@ because vg's window, not the rise, is now the tighter constraint.
 3. **The timer's ramp held while vg is under about vdd / 2, and the slow output at 1/4 of a
    unit** (the start-up budget below).
 
-Result (SETTLING_RUN): SETTLING_RESULT
+Result (the CI run, drawn ladder extracted with capacitance):
+
+| corner | rise (us) | fall (us) | rise after the long hold (us) | lowest vsum in the rise (mV) | vg's excursion in the rise (mV) |
+|---|---|---|---|---|---|
+| tt_1v8_27 | 4.31 | 3.05 | 4.40 | 427 | -54.4 |
+| ss_1v7_m40 | 3.23 | 3.82 | 3.21 | 424 | -54.7 |
+| ss_1v7_125 | 7.62 | 4.09 | 7.60 | 430 | -50.6 |
+| ff_1v9_m40 | 2.77 | 2.27 | 2.80 | 427 | -53.6 |
+| ff_1v9_125 | 5.22 | 2.40 | 5.12 | 427 | -52.2 |
+
+The rise is met at every corner with 2.38 us of margin and within the 8 us aim; the summing
+node's dip (some 70 mV) is as before, since neither the buffer nor Cf changed: the budget
+shows that vg's answer, not the dip, was the term to cut.
 
 ## Attempts
 
@@ -156,13 +169,28 @@ ladder:
 vg must be high enough at the cold corners that the units' pinch-off stays above the lines
 (the transfer bench's `pinchoff_margin_v`), and low enough at the hot corners with 1.7 V that
 its driver (the slow output's PMOS stack, and the start-up output while it runs) keeps the
-loop out of its rail. At rest (biasloop, the sign-off run):
+loop out of its rail. At rest (biasloop, the CI run):
 
-| corner | vdd | vg | room under vdd | vg loop's gain | M2's margin |
-|---|---|---|---|---|---|
-VG_TABLE
+| corner | vdd | vg | room under vdd | vg loop's gain at 1 Hz | its phase margin, crossover | M2's margin |
+|---|---|---|---|---|---|---|
+| tt_1v8_27 | 1.8 V | 1.502 V | 298 mV | 38.5 dB | 90.5 deg, 4.6 kHz | 118 mV |
+| ss_1v7_m40 | 1.7 V | 1.423 V | 277 mV | 40.3 dB | 90.3 deg, 6.1 kHz | 176 mV |
+| ss_1v7_125 | 1.7 V | 1.512 V | 188 mV | 25.7 dB | 92.5 deg, 3.4 kHz | 52 mV |
+| ff_1v9_m40 | 1.9 V | 1.479 V | 421 mV | 41.7 dB | 90.3 deg, 6.6 kHz | 161 mV |
+| ff_1v9_125 | 1.9 V | 1.681 V | 219 mV | 25.6 dB | 92.8 deg, 2.7 kHz | 38 mV |
 
-At the crossings (`make crossings`, CROSSINGS_RUN): CROSSINGS_TEXT
+(the CI run's biasloop bench; with W/L 4/36 units the room was 105 mV and the gain 6 dB at
+ss_1v7_125, 114 mV and 1.9 dB at ff_1v9_125.) At 1.7 V the output rows are also judged at
+every corner: full scale 1.4932 to 1.4962 V in the CI run.
+
+At the crossings (`make crossings`, 2026-12-26 from 02:28 UTC, `crossings.md`): vg keeps 144
+to 472 mV of room and the loop 24.9 to 43.1 dB of gain at five of the seven; at ff_1v7_125
+and ss_lowrc_1v7_125 (hot, 1.7 V, low sheet resistance) vg sits 82 and 43 mV under vdd and the
+loop's gain is under one (-5.4 and -11.4 dB), while the drain loop holds the mirror's ratio
+(-0.29 and -0.15 %, M2 18.5 and 8.3 mV in saturation) and the output windows hold (full scale
+1.4932 and 1.4948 V). The cold pinch-off floor: the least pinch-off margin over the lines is
+0.157 V at ff_highrc_1v7_m40 (transfer bench), where the systematic DNL is 0.37 LSB, so the
+window has no room left at either end for a lower vg than W/L 4.5/36 gives.
 
 What each option is worth in vg at ss_1v7_125 (ladder sweep and development runs):
 
@@ -194,10 +222,12 @@ the hold, vg still passes vdd / 2 while vdd is near 1 V, so the cut still comes 
 ramp; the slow output at 1/4 of a unit (125 nA a side, twice the 1/8 of the first slow cut)
 then lifts vg in time: 63 us at ff_1v9_125 against 223 us at 1/8 (failures note 18).
 
-Result (STARTUP_RUN): STARTUP_RESULT
+Result (the CI run): the start-up row 46.6 to 73.6 us over the five corners, 10 us and 1 ms
+ramps at codes 0, 128 and 255 (ff_1v9_125 63.4 us, where the first slow cut read 270 us), and
+47.5 to 78.1 us at the seven crossings (`crossings.md`).
 
 ## Supply current
 
-idd at tt_1v8_27, code 128: 104.28 uA in the sign-off run (limit 120), so some 15.7 uA are
+idd at tt_1v8_27, code 128: 104.34 uA in the CI run (limit 120), so some 15.7 uA are
 left. The slow output takes 125 nA a side and the timer 24 nA; the start-up output's 2 uA a side
 stop when it is cut.
