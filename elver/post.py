@@ -13,6 +13,7 @@ the figures, `name = number`, from elver.measure.
 signoff runs them from the project's root with SIGNOFF_DIR set to the run folder; the
 deck's own output is run.log there. Any error prints a reason and no figure, and exits 1.
 """
+import math
 import os
 import sys
 
@@ -213,7 +214,6 @@ def biasloop(d):
     A negative loop whose gain at the lowest frequency is below one and within 3 degrees of real
     (its driver at a rail) has no margin to print: its gain is printed, loops_without_gain counts it, and pm_deg
     is left out, so that the row that reads pm_deg is not measured there."""
-    import math
     figs, without_gain = [], 0
     for loop in BIAS_LOOPS:
         f, t = _bias_loop_gain(d, loop)
@@ -237,7 +237,6 @@ def biasloop(d):
 
 def psrr(d):
     """20 log10(supply ripple / output ripple) at 100 kHz, 1 V of ripple on vdd."""
-    import math
     f, (out,) = read_complex(os.path.join(d, "psrr.dat"), 1)
     for k in range(1, len(f)):
         if f[k - 1] <= 1e5 <= f[k]:
