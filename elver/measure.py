@@ -88,6 +88,41 @@ def settling_time(t, v, t_edge, tol=HALF_LSB_V, final=None):
     return t[i] + frac * (t[i + 1] - t[i]) - t_edge
 
 
+
+def reversal(t, v, t_edge, final, tol=HALF_LSB_V):
+    """Largest move of the output against its step's direction, in volts, from the code edge
+    until the output first enters +-tol of final.
+
+    The step's direction runs from the last sample before t_edge (the first sample when none
+    lies before it) to final. The figure is the largest fall below the highest value reached
+    so far (a rising step) or rise above the lowest (a falling step); a monotonic approach
+    gives 0. A step whose start lies inside the band gives 0.
+    """
+    t = _finite(t, "time")
+    v = _finite(v, "output")
+    final = _finite([final], "final value")[0]
+    if len(t) != len(v):
+        raise MeasureError(f"{len(t)} time points but {len(v)} values")
+    if len(t) < 3:
+        raise MeasureError("fewer than 3 points")
+    if any(b <= a for a, b in zip(t, t[1:])):
+        raise MeasureError("time does not rise strictly")
+    if not t[0] <= t_edge < t[-1]:
+        raise MeasureError(f"edge at {t_edge!r} s lies outside the waveform {t[0]!r}..{t[-1]!r} s")
+    first = next(i for i in range(len(t)) if t[i] >= t_edge)
+    start = v[first - 1] if first > 0 else v[first]
+    if abs(start - final) <= tol:
+        return 0.0
+    sign = 1.0 if final > start else -1.0
+    best = sign * start
+    worst = 0.0
+    for x in v[first:]:
+        if abs(x - final) <= tol:
+            return worst
+        best = max(best, sign * x)
+        worst = max(worst, best - sign * x)
+    raise MeasureError("the output never enters its band around the final value")
+
 def _finite(values, what):
     out = []
     for i, x in enumerate(values):

@@ -18,7 +18,8 @@ import os
 import sys
 
 from elver.measure import (LSB_V, MeasureError, check_log, inl_dnl, phase_margin, ramp_figures,
-                           ramp_samples, read_columns, read_complex, settling_time, tian_loop_gain)
+                           ramp_samples, read_columns, read_complex, reversal, settling_time,
+                           tian_loop_gain)
 
 # Columns that benches/transfer.sp writes with wrdata (transfer and lineoffset benches), in order.
 # The last four: VDS and VDSAT of the buffer's output devices XPO (pfet) and XNO (nfet), R5.
@@ -123,6 +124,7 @@ def settling(d):
                            f"127->128, 255->85), found {len(edges)}")
     figs = []
     roots, vgs = [], []
+    reversals = {True: [], False: []}
     for (te, rising), (name, b7_rises, b0_moves) in zip(edges, SETTLING_STEPS):
         if rising != b7_rises:
             raise MeasureError(f"the b7 edge of the {name} step goes the wrong way")
@@ -138,14 +140,19 @@ def settling(d):
         ts_slew = settling_time(tw, vw, te, tol=max(abs(step) * 0.1, LSB_V / 2))
         vg_rest = vg[idx[0] - 1]
         vg_exc = max((vg[i] - vg_rest for i in idx), key=abs)
+        back = reversal(tw, vw, te, vw[-1]) / LSB_V
+        reversals[b7_rises].append(back)
         figs += [(f"{name}_us", ts * 1e6), (f"{name}_slew_us", ts_slew * 1e6),
+                 (f"{name}_reversal_lsb", back),
                  (f"{name}_root_min_v", min(root[i] for i in idx)),
                  (f"{name}_vg_min_v", min(vg[i] for i in idx)),
                  (f"{name}_vsum_min_v", min(vsum[i] for i in idx)),
                  (f"{name}_vg_exc_mv", 1e3 * vg_exc)]
         roots.append(min(root[i] for i in idx))
         vgs.append(min(vg[i] for i in idx))
-    figs += [("root_min_v", min(roots)), ("vg_min_v", min(vgs))]
+    figs += [("root_min_v", min(roots)), ("vg_min_v", min(vgs)),
+             ("reversal_rise_lsb", max(reversals[True])),
+             ("reversal_fall_lsb", max(reversals[False]))]
     return figs + _settling_hold(d)
 
 

@@ -100,6 +100,63 @@ def test_settling_refuses_an_edge_outside_the_data():
         measure.settling_time(t, v, 40e-6)
 
 
+def _mirror(v):
+    # the same waveform upside down about 1 V: a fall from 1.5 V becomes a rise from 0.5 V
+    return [2.0 - x for x in v]
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_reversal_of_a_clean_exponential_is_zero(rising):
+    t, v = step("step_tau1us.txt")
+    if not rising:
+        v = _mirror(v)
+    assert measure.reversal(t, v, 1e-6, 1.5 if rising else 0.5) == 0.0
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_reversal_of_a_staircase(rising):
+    # plateaus that creep back 16 mV against the step (tests/cases/make_cases.py)
+    t, v = step("staircase_fall.txt")
+    if rising:
+        v = _mirror(v)
+    assert measure.reversal(t, v, 1e-6, 1.5 if rising else 0.5) == pytest.approx(0.016, abs=1e-6)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_reversal_of_an_oscillating_fall(rising):
+    # a 7 MHz oscillation of 0.1 V on a 1 V/us slew: 0.13376 V between a minimum and the next
+    # maximum, read from samples 1 ns apart
+    t, v = step("oscillating_fall.txt")
+    if rising:
+        v = _mirror(v)
+    assert measure.reversal(t, v, 1e-6, 1.5 if rising else 0.5) == pytest.approx(0.13376, abs=2e-4)
+
+
+def test_reversal_ends_at_the_first_entry_into_the_band():
+    # the clean step read against a final value 1 mV below its own: it enters the band on the
+    # way up and rises on past it, which is no reversal
+    t, v = step("step_tau1us.txt")
+    assert measure.reversal(t, v, 1e-6, 1.499) == 0.0
+
+
+def test_reversal_of_a_step_that_never_arrives_gives_no_figure():
+    t, v = step("step_unsettled.txt")
+    with pytest.raises(MeasureError, match="never enters"):
+        measure.reversal(t, v, 1e-6, 1.5)
+
+
+@pytest.mark.parametrize("garble, says", [
+    (lambda t, v: (t, v[:100] + [float("nan")] + v[101:]), "not a finite number"),
+    (lambda t, v: (t, v[:100] + ["1.2O"] + v[101:]), "not a number"),
+    (lambda t, v: (t[:50] + [t[50]] + t[50:-1], v), "does not rise"),
+    (lambda t, v: (t, v[:-1]), "time points but"),
+])
+def test_reversal_refuses_a_garbled_input(garble, says):
+    t, v = garble(*step("oscillating_fall.txt"))
+    with pytest.raises(MeasureError, match=says):
+        measure.reversal(t, v, 1e-6, 0.5)
+
+
 def test_transient_operating_point_is_refused():
     with open(os.path.join(CASES, "tran_op.log")) as f:
         with pytest.raises(MeasureError, match="transient"):
@@ -298,6 +355,32 @@ def test_post_settling_of_known_steps(tmp_path):
     assert figs["rise_vg_exc_mv"] == pytest.approx(-11.04, abs=0.01)
     assert figs["fall_vg_exc_mv"] == pytest.approx(11.04, abs=0.01)
     assert figs["c85_vg_exc_mv"] == pytest.approx(11.04, abs=0.01)
+    # first-order steps approach their final values without turning back
+    assert figs["reversal_rise_lsb"] == 0.0
+    assert figs["reversal_fall_lsb"] == 0.0
+
+
+def test_post_settling_reads_a_burst_in_the_fall(tmp_path):
+    # 10 mV of 7 MHz ringing added during the first 2 us of the full-scale fall only (340 us),
+    # on an exponential of 1 us that falls at 1 V/us at first: the ringing's slope (0.44 V/us)
+    # turns the fall back once the exponential's slope is under it (after 0.82 us), and the
+    # largest reversal, a trough to the next crest late in the 2 us, is 10.16 mV (2.60 LSB)
+    # on a fine grid and 9.086 mV (2.326 LSB) on the data's 20 ns samples, which the post reads
+    d = _settling_dir(tmp_path)
+    path = os.path.join(d, "settling.dat")
+    lines = []
+    for line in open(path):
+        cols = line.split()
+        t = float(cols[0])
+        if 340e-6 <= t < 342e-6:
+            v = float(cols[1]) + 0.01 * math.sin(2 * math.pi * 7e6 * (t - 340e-6))
+            cols[1] = f"{v:.12g}"
+        lines.append(" ".join(cols))
+    open(path, "w").write("\n".join(lines) + "\n")
+    figs = dict(post.settling(d))
+    assert figs["reversal_rise_lsb"] == 0.0
+    assert figs["fall_reversal_lsb"] == pytest.approx(2.326, abs=0.002)
+    assert figs["reversal_fall_lsb"] == figs["fall_reversal_lsb"]
 
 
 def test_post_settling_after_a_hold_counts_a_slow_tail(tmp_path):
