@@ -1,18 +1,6 @@
 elver biasloop: loop gains of the bias blocks' feedback loops, code 128
-* Tian's double injection through the probes in elver_vi and elver_bias (a 0 V source from x
-* to y and a 0 A source into y, at a point all of the loop's signal passes): run 1 puts 1 V AC
-* in the voltage source and reads V(y); run 2 puts 1 A AC in the current source and reads the
-* current through the voltage source. The operating point is not moved. The post script
-* (elver.post biasloop) gives T = (Tv Ti - 1)/(Tv + Ti + 2), the crossover and the margin of
-* each negative loop: the V-to-I loop (vi), the vg loop (vg), elver_vi's drain loop that holds
-* the mirror's x1 at root (dr), elver_vi's VGS/R loop that sets the root target (ct) and
-* elver_bias's VGS/R loop (bc); pm_deg is the worst of them.
-* elver_bias's beta multiplier (bp) is a positive loop: it prints beta_loop_gain, its return
-* ratio at 1 Hz, and beta_loop_gain_max, the largest |T| over the sweep; both below one.
-* The deck prints the mirror's operating point (R15): root, x1 (the diode side's drain), the
-* root target vct, root - x1 and the output device's VDS - VDSAT (m2_margin_v), vg and its room
-* under vdd, and the mirror's ratio error I(M2) / I(M1) - 1, which the drain loop holds where vg
-* is at its rail (R20).
+* Tian's double injection through the probes in elver_vi and elver_bias; the operating point
+* is not moved. bp, the beta multiplier, is the one positive loop.
 .include $ROOT/ip/elver_dac.spice
 Vdd   vdd 0 {vdd}
 Vref  vref 0 {vline}

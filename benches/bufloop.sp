@@ -1,15 +1,6 @@
 elver bufloop: the buffer's loop as it stands in the DAC, codes 0, 85, 128 and 255
-* Tian's double injection at the buffer's feedback input through the probe in elver_dac: a
-* 0 V source from vsum (x, the feedback network and the ladder) to the buffer's inn pin (y)
-* and a 0 A source into y. The
-* loop takes in both of the buffer's paths, the fast amplifier and its slow offset-nulling
-* loop, and the operating point is not moved. Run 1 puts 1 V AC in the voltage source and
-* reads V(y); run 2 puts 1 A AC in the current source and reads the current through the
-* voltage source. The post script (elver.post bufloop) gives T = (Tv Ti - 1)/(Tv + Ti + 2),
-* the crossover and the phase margin, and checks the log. Load 100 kOhm || {cload}.
-* The sweep starts at 10 mHz, below the nulling loop's integrator, where T is real.
-* Prints (post): pm_deg (worst of the four codes), pm_c0_deg pm_c85_deg pm_c128_deg pm_c255_deg,
-* fc_khz (crossover at the worst code), gain_db (lowest loop gain at 10 mHz).
+* Tian's double injection at the buffer's inn pin, from 10 mHz: below the nulling loop's
+* integrator T is real.
 .param cload = 50p
 .include $ROOT/ip/elver_dac.spice
 

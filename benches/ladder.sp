@@ -1,13 +1,6 @@
 elver ladder: the ladder alone, 256 codes between ideal lines (INL)
-* Both lines at vline, an ideal 10 uA sink at root, switch gates rail to rail from {vdd}.
-* vg is found once at code 0 by an ideal servo that holds root at vroot, as the V-to-I's
-* replica loop does in the DAC, and is then held for the code sweep. The units sit in the
-* same region on the schematic and on the extracted layout, whose wiring moves the vg it
-* needs. vroot falls with temperature (about 0.24 V cold, 0.20 V at 27 C, 0.15 V hot), so
-* each corner gives its own. The servo's output is bounded to 0 to 2.5 V, because a linear
-* one found false solutions with vg of 14 V to kV.
-* Prints inl_lsb (endpoint INL of the vsum current), vg_v and root_v at code 128, and the
-* lowest and highest root over the codes.
+* vg is found once at code 0 by a bounded ideal servo that holds root at vroot, then held
+* for the sweep: a linear servo found false solutions with vg of 14 V to kV.
 .param iref = 10u
 Vsum   vsum 0 {vline}
 Vdump  vdump 0 {vline}

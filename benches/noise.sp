@@ -1,8 +1,5 @@
 elver noise: output noise integrated from 10 Hz to 1 MHz, codes 0, 128 and 255
-* .noise about the DC operating point, referred to vref (its input source, AC 1), default
-* sparse solver (KLU breaks .noise). The deck
-* prints each code's figure (vn_c0_uvrms ...); the post script (elver.post noise) checks the
-* log and prints vn_uvrms, the worst of the three. Load 100 kOhm || 50 pF.
+* The default sparse solver, because KLU breaks .noise.
 .include $ROOT/ip/elver_dac.spice
 Vdd   vdd 0 {vdd}
 Vref  vref 0 DC {vline} AC 1

@@ -1,6 +1,4 @@
 elver psrr: supply rejection at 100 kHz, code 128, load 100 kOhm || 50 pF
-* AC of 1 V on vdd; psrr_100k_db = 20 log10(supply ripple / output ripple). The log is
-* checked by the post script (elver.post psrr), which prints the figure.
 .include $ROOT/ip/elver_dac.spice
 Vdd   vdd 0 DC {vdd} AC 1
 Vref  vref 0 {vline}

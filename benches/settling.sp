@@ -1,19 +1,7 @@
 elver settling: full-scale steps 0 -> 255 -> 0, 127 -> 128 and 255 -> 85 into 100 kOhm || 50 pF
-* Run 1 starts from the operating point at vdd = 0: vdd ramps from 0 in 10 us, code 0 until
-* 100 us (the output is within 0.5 LSB of its value after about 60 us, startup bench); then
-*   100 us  0 -> 255 (rise)   140 us  255 -> 0 (fall)   180 us  0 -> 127   220 us  127 -> 128 (mid)
-*   260 us  128 -> 255        300 us  255 -> 85 (c85, where the ladder loads vsum most)
-* The buffer's offset-nulling integrator is still held then (about 1.2 ms after power-up),
-* so the steps see the fast loop alone, which sets the settling; free, the integrator moves
-* some 15 uV in a 10 us step.
-* bit edges of 1 ns. Run 2 powers up the same way and holds code 0 until 5 ms, when the
-* offset-nulling loop, released at about 1.2 ms, has had about three of its time constants,
-* then steps 0 -> 255 (hold). Its final value is the
-* operating point at code 255 (run 3, run first), so that a slow tail of the buffer's offset-nulling
-* loop counts against it. The post script (elver.post settling) finds the b7 edges and prints
-* rise_us fall_us mid_us c85_us hold_us (to +-0.5 LSB of the final value), the slewing part
-* of each apart (*_slew_us: until within 10% of the step), and the lowest root and vg during
-* each step of run 1 (R1, R4), with vsum's lowest value and vg's largest excursion from rest.
+* Both transient runs power up from vdd = 0, because a fresh operating point at full vdd fell
+* back on a transient op at ss_1v7_m40; the steps of run 1 come while the nulling integrator
+* is still held.
 .param hold = 1
 .param ts = 10u
 .csparam vddc = {vdd}
@@ -34,8 +22,8 @@ Vq0 q0 0 DC 0 PWL(0 0 {ts} 0 {ts + 1n} {vdd} {ts + 40u} {vdd} {ts + 40u + 1n} 0 
 Xdac vdd 0 vref vline vset b7 b6 b5 b4 b3 b2 b1 b0 out elver_dac
 Rload out 0 100k
 Cload out 0 50p
-* time points at most 20 ns apart from 1 us before run 2's step, as tmax 20 ns gives run 1:
-* the edges of a pulse on a node of its own are breakpoints (flat before tk)
+* a pulse on a node of its own: its edges are breakpoints, so that run 2 takes steps of at
+* most 20 ns from 1 us before its step, as run 1 does
 .param tk = 1
 Vtick tick 0 PULSE(0 1 {tk} 10n 10n 0 40n)
 Rtick tick 0 1k

@@ -1,7 +1,4 @@
 elver supply: vdd current at code 128, no load, from a settled transient
-* Starts from zero: vdd ramps from 0 in 10 us (uic); the currents are averaged over
-* 180..200 us. Prints idd_ua (into the vdd pin) and iline_ua (what the 0.5 V dump line
-* supplies: the dump half of Iref, reported beside it).
 .include $ROOT/ip/elver_dac.spice
 Vdd   vdd 0 PWL(0 0 10u {vdd})
 Vref  vref 0 {vline}

@@ -1,23 +1,4 @@
-"""Development decks of the DAC's DC states (design review R23, doc/failures.md 16): not benches.
-
-    python3 dev/op_states.py [--corner C ...] [--part survey states powerup lowvdd ...] [--jobs N]
-
-survey   a fresh .op at codes 0, 128 and 255 and the homotopy stage of ngspice that found it
-         (direct Newton, dynamic or true gmin stepping, source stepping, or the transient op
-         that the benches' post scripts refuse), with vg, root and the output
-states   each candidate second state held by .ic (the operating point with those nodes held,
-         released at t = 0: the bias at zero current, vg at 0 V and at vdd, the buffer's output
-         and its nulling integrator at either rail, the drain loop's gate and the V-to-I's pass
-         gate at either rail, the root target high), code 0, then a transient of --tstop: a
-         second DC state would stay where it was put
-powerup  every node at 0 V with vdd at its full value from t = 0 (uic), which is what ngspice's
-         transient op does for its 10 us, run on to 2 ms at code 128
-lowvdd   vg held at 0 V and at vdd - 0.2 V and released, with vdd at 1.2 to 1.5 V (below the
-         range), code 128: where the vg loop has one state and where two
-
-Schematic ladder; ngspice with signoff's start-up file (ngbehavior=hsa). Decks and logs go to
-build/dev/op_states/; the tables are printed as Markdown.
-"""
+"""Development decks of the DAC's DC states (design review R23, doc/failures.md 16): not benches."""
 import argparse
 import os
 import re

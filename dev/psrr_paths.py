@@ -1,17 +1,4 @@
-"""Development decks of the supply rejection's paths (doc/design.md, "Supply rejection"): not benches.
-
-    python3 dev/psrr_paths.py [--corner C ...] [--code N ...] [--freq F] [--jobs N] [--nulling-wells-on-atail]
-
-The psrr bench puts 1 V AC on the one vdd of the whole DAC. Here elver_dac's top netlist is
-copied with a supply node of its own for each block (elver_bias, elver_vi, elver_drv, the code
-pins' vdd logic) and, inside a copy of elver_buf, for each group of its devices that meets vdd
-(by source or by well). The ripple goes on one supply at a time, the others clean, then on all
-of them (which is the psrr bench's figure); ac at one frequency, the output's phasor each time.
-The phasors add up to the whole: a path's dB is 20 log10(1 V / |out|) with that supply alone,
-and its phase says which paths cancel. Schematic ladder; decks, logs and the table go to
-build/dev/psrr_paths/; the table is printed as Markdown. --nulling-wells-on-atail moves the
-nulling pair's wells from vdd to the pair's source in the copy (the option of doc/design.md).
-"""
+"""Development decks of the supply rejection's paths (doc/design.md, "Supply rejection"): not benches."""
 import argparse
 import cmath
 import math

@@ -1,13 +1,4 @@
-"""Development decks of the full-scale rise's budget (doc/settling.md): not benches.
-
-    python3 dev/settling_budget.py [--corner C ...] [--jobs N] [--only NAME ...]
-
-Each variant changes one mechanism of the DAC, most of them with an ideal element standing in
-(a fixed source, a follower, an ideal sink or amplifier), and steps the code 0 -> 255 100 us
-after a power-up from vdd = 0, into 100 kOhm || 50 pF, on the schematic ladder. The rise is
-read to 0.5 LSB of the operating point at code 255, as the settling bench reads it. Decks and
-results go to build/dev/settling_budget/; the table is printed as Markdown.
-"""
+"""Development decks of the full-scale rise's budget (doc/settling.md): not benches."""
 import argparse
 import math
 import os

@@ -1,13 +1,4 @@
-"""Convergence record: the judging benches' figures at reltol 1e-5 against 1e-6.
-
-    python3 -m elver.convergence RUN_1e-5 RUN_1e-6
-
-Each argument is a `signoff sim --out` folder of the same benches and corner, the second
-made with `-D reltol=1e-6` (`make convergence CORNER=...` makes both). Prints each figure
-that both runs printed, both values and their difference, and flags the INL, DNL and
-output-level figures that move by 0.02 LSB (0.02 mV, 0.02 LSB of a volt figure) or more.
-Exits 1 when a run folder or figure is missing on either side.
-"""
+"""Convergence record: the judging benches' figures at reltol 1e-5 against 1e-6."""
 
 import glob
 import os

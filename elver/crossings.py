@@ -1,12 +1,4 @@
-"""Table of the crossings run: crossing, bench, row, figure, met or not.
-
-    python3 -m elver.crossings build/crossings.log
-
-Reads what `make crossings` printed (the `signoff sim` output of each block's shortest bench
-at the crossings of benches/crossings.toml) and prints a Markdown table, one line per row
-and crossing, as signoff sim judged it. A bench that printed no row, or a line that starts
-like a row and cannot be read, fails the command: a crossing never shows a blank as a pass.
-"""
+"""Table of the crossings run: crossing, bench, row, figure, met or not."""
 
 import re
 import sys

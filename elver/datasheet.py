@@ -1,12 +1,4 @@
-"""The datasheet, doc/datasheet.md, and its plots in doc/plots/, from one sign-off run.
-
-    python3 -m elver.datasheet [--run build/signoff/elver] [--ladder build/signoff/ladder]
-
-It reads what `signoff run signoff/elver.toml` and `signoff run signoff/ladder.toml` left
-(report.json, spec/table.md, spec/values.csv and the benches' data files in spec/BENCH/RUN/),
-the configurations, ip/elver_dac.spice and signoff/pending. A table, file or data file that
-is missing or cannot be read stops it with the reason, and nothing is written.
-"""
+"""The datasheet, doc/datasheet.md, and its plots in doc/plots/, from one sign-off run."""
 
 import argparse
 import csv

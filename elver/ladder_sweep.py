@@ -1,31 +1,4 @@
-"""Ladder sweep: INL of elver_ladder alone against channel length, gate drive, drop and area.
-
-    python3 -m elver.ladder_sweep --L 4      one unit length (um) at the product's W/L
-    python3 -m elver.ladder_sweep --all      lengths, gate drive, drop, corners and area
-    python3 -m elver.ladder_sweep --part corners --jobs 3    one part, its csv only
-
-Plain ngspice on the combined SKY130 library with the corner's resistor and capacitor
-sections, as the benches load them. The ladder is the product's topology with its units
-resized (checked against ip/elver_ladder.spice at the product's size), its lines held at
-0.5 V and root held at the voltage that elver_vi gives it at that temperature. The gate
-voltage vg is found so that the ladder sinks that corner's Iref (0.6 V over the Rset string
-of elver_rnet). INL and DNL are those of the current into vsum over all 256 codes, with
-LSB = Iref / 256, at reltol 1e-6.
-
-  lengths   INL at tt, -40 C (ss_1v7_m40) and 125 C (ss_1v7_125) for unit lengths of 4 to 20 um
-            in one device and series devices beyond, W/L held at the product's 1/8
-  gate      INL against vg at tt with an ideal 10 uA sink at root, for the product's switches
-            (driven rail to rail) and the published form (each 2R split into two units whose
-            gates swing between 0 and vg)
-  switches  INL against the MSB switches' width (the others halving with the bit down to a
-            quarter of it) at tt and at 125 C (slow and fast)
-  drop      INL with 0 and +-1 mV between the lines against the drop from the lines to root
-  corners   INL, DNL and vg at the five corners, with 0 and +-1 mV between the lines
-  area      worst DNL over 30 fixed-seed mismatch samples (tt_mm) against unit area
-
-Data go to build/ladder_sweep/*.csv, the plot to doc/plots/ladder_sweep.png. Every ngspice
-run must end normally and give every point, or the sweep stops with an error (no figure).
-"""
+"""Ladder sweep: INL of elver_ladder alone against channel length, gate drive, drop and area."""
 
 import argparse
 import csv

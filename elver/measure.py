@@ -1,10 +1,4 @@
-"""Measurements of elver-ladder's figures, exactly as the specification defines them.
-
-Specification, "Definitions":
-  INL (endpoint): INL(k) = [V(k) - V(0) - k (V(255) - V(0)) / 255] / LSB, figure max |INL(k)|.
-  DNL: DNL(k) = [V(k) - V(k-1) - (V(255) - V(0)) / 255] / LSB, k = 1..255, figure max |DNL(k)|.
-  LSB = 1.0 V / 256 (for a current sweep, the caller gives the LSB in amperes).
-"""
+"""Measurements of elver-ladder's figures, exactly as the specification defines them."""
 
 LSB_V = 1.0 / 256
 CODES = 256

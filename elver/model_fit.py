@@ -1,18 +1,4 @@
-"""The Verilog-A model's parameters (model/elver_dac.va) from the transistor DAC's figures.
-
-Static transfer: out(code) = vref + offset + sum of w_k over the bits that are set, with
-offset and the weights read from operating points at codes 0, 1, 2, 4 ... 128.
-Dynamics: the model's own equations, integrated here, fitted to one full-scale step each way:
-    dy/dt = slew tanh(e / (slew tau))              e = vt + code (lift - dip) - y
-    (slew: slew_rise for e > 0, slew_fall for e < 0)
-    tau d(dip)/dt = k_dip share (vt - y) - dip      share = code / span
-    tau_bias d(lift)/dt = k_bias share (vt - y) - lift
-    tau = tau_zero + (tau_full - tau_zero) share
-The fall ends at code 0 (share 0): it sets slew_fall and tau_zero alone. The rise ends at
-code 255 (share 1): slew_rise, tau_full, k_dip, k_bias and tau_bias. Each fit weighs the
-error to the final value on an asinh scale of 0.5 LSB, so the tail down to the settling band
-counts as much as the slewing.
-"""
+"""The Verilog-A model's parameters (model/elver_dac.va) from the transistor DAC's figures."""
 import math
 
 from scipy.optimize import minimize

@@ -1,14 +1,4 @@
-"""Short summary of `make dac`: the rows and figures that signoff sim printed at one corner.
-
-    python3 -m elver.summary CORNER
-
-For the benches that `make dac` runs (transfer, settling, bufloop, biasloop) it prints each
-row as `signoff sim` judged it (its limit, figure and status from the run's spec/table.md
-and spec/values.csv) and then every figure that each run printed (post.log of a deck with a
-post script, else `name = number` lines of run.log). A bench with no run folder, no table or
-no figure is reported as missing and the command exits 1: a summary never shows a blank as a
-pass.
-"""
+"""Short summary of `make dac`: the rows and figures that signoff sim printed at one corner."""
 
 import csv
 import glob

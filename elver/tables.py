@@ -1,15 +1,4 @@
-"""gm/ID tables of the 1.8 V devices (`make tables`), after Jespers and Murmann's
-technology sweeps: for each device, corner and channel length, one DC sweep of VGS
-at |VDS| = 0.9 V, VSB = 0, W = 10 um, through ngspice and the library the benches load
-(libs.tech/combined). Writes build/tables/DEVICE_CORNER.csv and two plots in doc/plots/.
-
-Columns: L_um, vgs_v, id_per_w_ua_um (ID/W), gm_id (1/V), gm_gds, ft_mhz (gm / 2 pi Cgg),
-sigma_i_pct_um: the current-mismatch sigma per unit area, sigma(dI/I) x sqrt(W L) in % um,
-= gm/ID x A_VT, with A_VT read from the library (its only mismatch term for these devices).
-
-    python3 -m elver.tables                 all devices, tt ss ff
-    python3 -m elver.tables lookup nfet_01v8 --L 16 --gmid 10 [--corner tt]
-"""
+"""gm/ID tables of the 1.8 V devices (`make tables`), after Jespers and Murmann's."""
 import argparse
 import csv
 import math

@@ -1,7 +1,4 @@
-"""Layout of elver_ladder on sky130A, drawn as ip/elver_ladder.spice has it.
-
-    python3 layout/ladder.py --gds build/gds/elver_ladder.gds --png doc/plots/ladder_layout.png
-"""
+"""Layout of elver_ladder on sky130A, drawn as ip/elver_ladder.spice has it."""
 import argparse
 import pathlib
 

@@ -1,9 +1,4 @@
-"""Writes the known-answer inputs in tests/cases/ (generated files, committed with this
-generator). Run from the project's root: python3 tests/cases/make_cases.py
-
-Each curve is 256 output voltages, one a line, code 0 first; the expected figures are
-worked out by hand in tests/test_measure.py, not by elver.measure.
-"""
+"""Writes the known-answer inputs in tests/cases/ (generated files, committed with this."""
 import math
 import os
 
