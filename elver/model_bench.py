@@ -1,17 +1,4 @@
-"""The model bench: the Verilog-A model (model/elver_dac.va) fitted to the transistor DAC at
-one corner and run against it.
-
-    python3 -m elver.model_bench      (signoff runs it as the command of the bench model)
-
-In $SIGNOFF_DIR it writes and runs two ngspice decks with the same code pins (benches/pins.inc)
-and load (100 kOhm || 50 pF): transistors.sp (ip/elver_dac.spice with the cells of
-$SIGNOFF_NETLIST) and model.sp (the compiled model). Each runs a full-scale rise (0 to 255)
-and fall (255 to 0) from the operating point at code 0, then operating points at codes 0,
-1, 2, 4 ... 128 and 255. The transistors' run gives the parameters (elver.model_fit), written
-as params.mod; the model's run gives its settling times, measured as the transistors' are.
-Prints settle_error_pct (the worse of rise and fall), both runs' settling times and the
-parameters. Any failed simulation or measurement prints a reason and exits 1.
-"""
+"""The model bench: the Verilog-A model fitted to the transistor DAC at one corner and run against it."""
 import math
 import os
 import re

@@ -1,18 +1,4 @@
-"""Post scripts of the benches: read what a deck wrote in its run folder and print
-the figures, `name = number`, from elver.measure.
-
-    python3 -m elver.post transfer      (benches/transfer.sp, for the transfer and lineoffset benches)
-    python3 -m elver.post settling      (benches/settling.sp)
-    python3 -m elver.post bufloop       (benches/bufloop.sp)
-    python3 -m elver.post biasloop      (benches/biasloop.sp)
-    python3 -m elver.post psrr          (benches/psrr.sp)
-    python3 -m elver.post startup       (benches/startup.sp)
-    python3 -m elver.post noise         (benches/noise.sp: the worst of the codes it printed)
-    python3 -m elver.post softstart     (benches/softstart.sp)
-
-signoff runs them from the project's root with SIGNOFF_DIR set to the run folder; the
-deck's own output is run.log there. Any error prints a reason and no figure, and exits 1.
-"""
+"""Post scripts of the benches: the figures of a run folder, `name = number`."""
 import math
 import os
 import sys

@@ -1,8 +1,4 @@
-"""Known-answer tests of what elver.datasheet reads (inputs in tests/cases/datasheet/).
-
-Expected rows are read off the case files by hand: each corner's figure is the worst of the
-values listed there for it.
-"""
+"""Known-answer tests of what elver.datasheet reads, with answers read off the case files."""
 import os
 
 import pytest

@@ -1,8 +1,4 @@
-"""Known-answer tests of elver.measure and elver.post (inputs in tests/cases/).
-
-Expected figures are worked out by hand from how each case was made (see
-tests/cases/make_cases.py), not by the code under test.
-"""
+"""Known-answer tests of elver.measure and elver.post, with answers worked out from how each case was made."""
 import math
 import os
 

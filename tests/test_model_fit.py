@@ -1,9 +1,4 @@
-"""Known-answer tests of elver.model_fit and elver.model_bench (the model's parameters and
-its agreement with the transistors).
-
-Expected figures are worked out by hand from the equations in each test's comment, or are the
-parameters that a synthetic step was made with; none is taken from the code under test.
-"""
+"""Known-answer tests of elver.model_fit and elver.model_bench, from the equations or the steps' own parameters."""
 import math
 
 import pytest

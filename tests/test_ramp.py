@@ -1,7 +1,4 @@
-"""Known-answer tests of the soft-start figures (elver.measure.ramp_samples, ramp_figures).
-
-Each case is a staircase built here with its answer worked out by hand.
-"""
+"""Known-answer tests of the soft-start figures, on staircases built here."""
 import pytest
 
 from elver.measure import LSB_V, MeasureError, ramp_figures, ramp_samples

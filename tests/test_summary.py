@@ -1,5 +1,4 @@
-"""Known-answer tests of elver.summary's reading of signoff's spec/table.md (inputs in
-tests/cases/summary/, rows named by the locked configuration's `about` texts)."""
+"""Known-answer tests of elver.summary's reading of signoff's spec/table.md."""
 import os
 
 import pytest
