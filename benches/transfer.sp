@@ -18,9 +18,9 @@ elver transfer: 256-code sweep into 100 kOhm || 50 pF (INL, DNL, output at codes
 * their defaults. Only the settled end of each code is read, so the truncation error of the
 * steps between is let loose (trtol) and gear integration damps them; at tt the reads equal a
 * DC sweep's within 2e-6 LSB (codes 0 to 32).
-* Device bypass and the KLU solver cut the CPU time of a sweep by about 60 %: a device is not
-* evaluated again while its terminal voltages move less than the tolerances, and the reads
-* agree with a sweep without them within 1e-4 LSB.
+* Device bypass (a device whose terminal voltages moved less than the tolerances is not
+* evaluated again) and the KLU solver more than halve the CPU time of a sweep. With them and
+* the 10 ms holds every figure stays within 0.003 LSB of the 0.1 s staircase without them.
 .option method=gear trtol=5000 bypass=1 klu
 * voff moves the buffer's input (vref) from the dump line: 0 here; the lineoffset bench runs this
 * same deck with voff = -1 mV and +1 mV (R12 and review case C1).
