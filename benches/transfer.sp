@@ -6,9 +6,10 @@ elver transfer: 256-code sweep into 100 kOhm || 50 pF (INL, DNL, output at codes
 * code's DC value. A fresh operating point at full vdd fell back on a transient one in some
 * mismatch samples (ngspice's gmin stepping stalls; failures note on operating points), and
 * with the start-up timer's nodesets (benches/settled.inc) it converged at tt to a wrong state,
-* the output at 1.62 V and root at 0 V at code 0. A DC sweep gives the same values but needs gmin stepping at every code and runs
-* about five times longer. The post script (elver.post) refuses a log whose operating point was
-* found by a transient.
+* the output at 1.62 V and root at 0 V at code 0. A DC sweep gives the same values but needs
+* gmin stepping at every code and runs about five times longer than the 0.1 s staircase of
+* before. The post script (elver.post) refuses a log whose operating point was found by a
+* transient.
 * Prints (post): inl_lsb dnl_lsb vout_zero_v vout_full_v root_min_v vg_v line_offset_mv
 * (vsum - vdump at code 128, R7 and the review's offset case) line_diff_max_mv, and the
 * saturation margins |VDS| - |VDSAT| of the output devices at codes 0 and 255 (po_margin_c0_v ...),
@@ -16,11 +17,11 @@ elver transfer: 256-code sweep into 100 kOhm || 50 pF (INL, DNL, output at codes
 * VDS - VDSAT (mirror_margin_v, R15).
 * Tolerances: reltol 1e-5 from the configuration (signoff/elver.toml), abstol and vntol at
 * their defaults. Only the settled end of each code is read, so the truncation error of the
-* steps between is let loose (trtol) and gear integration damps them; at tt the reads equal a
-* DC sweep's within 2e-6 LSB (codes 0 to 32).
-* Device bypass (a device whose terminal voltages moved less than the tolerances is not
-* evaluated again) and the KLU solver more than halve the CPU time of a sweep. With them and
-* the 10 ms holds every figure stays within 0.003 LSB of the 0.1 s staircase without them.
+* steps between is let loose (trtol) and gear integration damps them; at tt the reads of a
+* staircase of 0.1 s a code equalled a DC sweep's within 2e-6 LSB (codes 0 to 32). With device
+* bypass (a device whose terminal voltages moved less than the tolerances is not evaluated
+* again), the KLU solver and the 10 ms holds a sweep takes about 45 % of the CPU time of that
+* staircase, and every figure stays within 0.003 LSB of it.
 .option method=gear trtol=5000 bypass=1 klu
 * voff moves the buffer's input (vref) from the dump line: 0 here; the lineoffset bench runs this
 * same deck with voff = -1 mV and +1 mV (R12 and review case C1).
