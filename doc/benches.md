@@ -38,16 +38,29 @@ DNL, an offset or an output level run at reltol 1e-5 (the configuration's `relto
 ## Transfer
 
 Each code is read settled from one quasi-static staircase, a transient, as the specification's
-code sweep asks. vdd ramps from 0 in 10 us, whose operating point always converges, and every
-code is then held 0.1 s, about 80 times the slowest time constant of the DAC (the buffer's
-offset-nulling loop, about 1.3 ms), so each read is the code's DC value. Code 0 is read 0.1 s
-after the power-up. A fresh operating point at full vdd fell back on a transient one in some
-mismatch samples, because ngspice's gmin stepping stalls there (failure notes). A DC sweep
-gives the same values but needs gmin stepping at every code and runs about five times longer.
+code sweep asks. vdd ramps from 0 in 10 us, whose operating point always converges. Code 0 is
+held 0.1 s after the power-up, and every later code 10 ms. Each code is read 5 ms after its
+edge, about four time constants of the DAC's slowest loop (the buffer's offset-nulling loop,
+about 1.3 ms), whose correction between neighbouring codes is far below the figures'
+resolution. The bit edges are 1 ns, because edges of 10 ns and 100 ns took three and six times
+longer at ff_1v9_m40 while the inverters switched slowly.
+
+A fresh operating point at full vdd fell back on a transient one in some mismatch samples,
+because ngspice's gmin stepping stalls there (failure notes). With the start-up timer's
+nodesets it converged at tt to a wrong state, the output at 1.62 V and root at 0 V at code 0.
+A DC sweep gives the same values but needs gmin stepping at every code and ran about five
+times longer than a staircase of 0.1 s a code.
 
 Only the settled end of each code is read, so the truncation error of the steps between is
-let loose (trtol 5000) and gear integration damps them. At tt the reads equal a DC sweep's
-within 2e-6 LSB (codes 0 to 32). abstol and vntol stay at their defaults.
+let loose (trtol 5000) and gear integration damps them. Device bypass (a device whose terminal
+voltages moved less than the tolerances is not evaluated again) and the KLU solver make each
+Newton iteration cheaper. abstol and vntol stay at their defaults. At tt the reads of a
+staircase of 0.1 s a code equalled a DC sweep's within 2e-6 LSB (codes 0 to 32). The present
+staircase takes about 43 % of that one's CPU time, and every figure it prints agrees with it
+within 0.003 LSB at tt_1v8_27, ss_1v7_m40 and ff_1v9_125, at three mismatch samples and at
+the line offsets of the lineoffset bench (development runs of this issue, thirteen runs side by
+side). At each code the start-up output is cut, the nulling integrator released and vg under
+vdd, as after a real start-up.
 
 The post script prints inl_lsb, dnl_lsb, vout_zero_v and vout_full_v, root_min_v and vg_v,
 line_offset_mv (vsum - vdump at code 128, design review R7) and line_diff_max_mv, the
