@@ -1,18 +1,6 @@
 elver softstart: rtl/elver_ctrl.sv (Verilator in d_cosim) ramps the DAC from code 0 to 255 into 100 kOhm || 50 pF
-* Run 1 starts from the operating point at vdd = 0: vdd ramps from 0 in 10 us, reset is
-* released at 20 us, and code 0 holds until 100 us (the output is within 0.5 LSB of its
-* value after about 60 us, startup bench). At 100 us one update strobe writes 255 with an
-* interval of 4 clock cycles at 1 MHz (4 us per LSB, about the longest settling of a
-* one-LSB step across a major carry, settling bench), so the soft start ends near 1.12 ms.
-* The code pins come from the logic through bridges of 0.5 ns edges and the kit inverters
-* of pins.inc. Run 2 is the operating point with every pin at vdd, the code's settled value.
-* The post script (elver.post
-* softstart) samples the output once per code, at the end of its interval, and prints the
-* largest downward step (down_step_lsb, 0 when every step rises) and the error at the end
-* against the settled value (end_error_lsb). The logic is built with Verilator through ngspice's
-* vlnggen by `make cosim` (tb/elver_ctrl_cosim.sv puts its ports in one vector each way).
-* Verilator's model has no time of its own, so a time step that ngspice rejects after a clock
-* edge leaves no Verilog time ahead of ngspice; Icarus in d_cosim stops with time reversals.
+* Power-up from vdd = 0 and code 0 until 100 us, then one strobe of code 255 at 4 us a code;
+* run 2 is the settled operating point at code 255.
 .param hold = 0
 .param static = 0
 .param ts = 100u
@@ -24,9 +12,7 @@ Vset  vset 0 {vset}
 
 * LOGIC
 * clock, reset and strobe into the logic; data 255, interval 4, no power-down
-* The clock runs at 1 MHz here (the flow times the logic at 10 MHz): each clock edge is a
-* step of the analog simulation, and 10 MHz made the run five times longer for the same
-* code edges.
+* 1 MHz rather than the flow's 10 MHz, since every clock edge is a time point here.
 Vhigh high 0 {vdd}
 Vlow  low 0 0
 Vrst  rst 0 PWL(0 0 20u 0 {20u + 1n} {vdd})
@@ -38,6 +24,7 @@ ainputs [rst high high high high high high high high upd low low low low low low
 .model inputs adc_bridge in_low=0.6 in_high=1.2
 actrl [clk rst_n d7 d6 d5 d4 d3 d2 d1 d0 update i11 i10 i9 i8 i7 i6 i5 i4 i3 i2 i1 i0 power_down]
 + [c7 c6 c5 c4 c3 c2 c1 c0 done ref_off] ctrl
+* Verilator (make cosim) rather than Icarus, whose shim cannot step back after a rejected time step.
 .model ctrl d_cosim simulation="$ROOT/build/cosim/elver_ctrl_cosim.so"
 acode [c7 c6 c5 c4 c3 c2 c1 c0] [l7 l6 l5 l4 l3 l2 l1 l0] code
 .model code dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
@@ -60,6 +47,9 @@ Cload out 0 50p
 .save v(out) v(vdd) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
 .control
 set num_threads=1
+* ngspice cuts trtol from 7 to 1 when XSPICE devices are present; 7 halves the run and moves no
+* code's read by more than 0.04 LSB.
+set xtrtol=7
 
 * RUN 1: SOFT START FROM ZERO
 tran 10n 1.16m 0 1u
