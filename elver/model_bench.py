@@ -59,7 +59,8 @@ DECK = """elver model bench: {what}
 {fixture}.save v(out) v(b7)
 .control
 {pre}set num_threads=1
-tran 10n {t_end} 0 20n
+* steps of at most 100 ns, finer where the output moves; 20 ns spent half the run on the holds
+tran 10n {t_end} 0 100n
 wrdata step.dat v(out) v(b7)
 {ops}
 .endc

@@ -149,6 +149,8 @@ def fit_rise(tw, vw, span, code):
     slope, tau0 = _first_guess(tw, vw)
 
     def cost(x):
+        # plain floats: numpy's scalars made the integration three times slower
+        x = [float(v) for v in x]
         s, tau, tb = _slew(slope, x[0]), math.exp(x[1]), math.exp(x[3])
         return _cost(tw, vw, v1, simulate_step(tw, v0, v1, code, span, s, s, tau, tau, x[2], tb, x[4]))
 
