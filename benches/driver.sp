@@ -1,11 +1,6 @@
 elver driver: make-before-break overlap of every switch pair (R2)
-* elver_drv drives the ladder's branch switches (elver_ladder as the load, lines from
-* {vline}, an ideal 10 uA sink at root, vg from a fixed source). Codes 127 -> 128 -> 127
-* -> 0 -> 255 -> 0 with 1 ns bit edges: every bit rises and falls at least twice.
-* Prints overlap_ns: the shortest time, over every crossing of every bit, that both gates
-* of a pair are above vdd/2; gap_ns: the longest time both are below vdd/2 (0 if never).
-* Each crossing is two `meas ... when` lines started at the edge; a measure that does not
-* run leaves its sentinel (-1) and the deck then prints neither figure.
+* Codes 127 -> 128 -> 127 -> 0 -> 255 -> 0 with 1 ns bit edges: every bit rises and falls at
+* least twice; a measure that does not run leaves its sentinel (-1) and no figure is printed.
 
 * vg: the first-cut ladder gate level (root about 0.28 V at tt, ladder sweep); the
 * switches' load hardly depends on it.
@@ -36,7 +31,8 @@ Xlad vsum vdump root vg s7 s6 s5 s4 s3 s2 s1 s0 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 
 
 .control
 set num_threads=1
-tran 5p 700n 0 10p uic
+* steps of at most 200 ps, finer through the edges: 10 ps moved no crossing by more than 0.5 ps
+tran 5p 700n 0 200p uic
 let th = v(vdd)[length(v(vdd))-1] / 2
 let ovmin = 1
 let gapmax = 0
