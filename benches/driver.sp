@@ -1,38 +1,43 @@
 elver driver: make-before-break overlap of every switch pair (R2)
-* Codes 127 -> 128 -> 127 -> 0 -> 255 -> 0 with 1 ns bit edges: every bit rises and falls at
-* least twice; a measure that does not run leaves its sentinel (-1) and no figure is printed.
+* elver_drv in the DAC after its power-up, so the switches see the ladder at its own vg and root;
+* a measure that does not run leaves its sentinel (-1) and no figure is printed.
 
-* vg: the first-cut ladder gate level (root about 0.28 V at tt, ladder sweep); the
-* switches' load hardly depends on it.
-.param vg_fixed = 0.97
+.include $ROOT/ip/elver_dac.spice
+Vdd   vdd 0 PWL(0 0 10u {vdd})
+Vref  vref 0 {vline}
+Vline vline 0 {vline}
+Vset  vset 0 {vset}
 
-Vdd vdd 0 PWL(0 0 100n {vdd})
-Vsum vsum 0 {vline}
-Vdump vdump 0 {vline}
-Vg vg 0 {vg_fixed}
-Iroot root 0 10u
-
-* bit sources: code 127 until 200 ns, 128 at 200 ns, 127 at 300 ns, 0 at 400 ns,
-* 255 at 500 ns, 0 at 600 ns; edges 1 ns
-Vq7 q7 0 PWL(0 0 200n 0 201n {vdd} 300n {vdd} 301n 0 500n 0 501n {vdd} 600n {vdd} 601n 0)
-Vq6 q6 0 PWL(0 {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd} 400n {vdd} 401n 0 500n 0 501n {vdd} 600n {vdd} 601n 0)
-Vq5 q5 0 PWL(0 {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd} 400n {vdd} 401n 0 500n 0 501n {vdd} 600n {vdd} 601n 0)
-Vq4 q4 0 PWL(0 {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd} 400n {vdd} 401n 0 500n 0 501n {vdd} 600n {vdd} 601n 0)
-Vq3 q3 0 PWL(0 {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd} 400n {vdd} 401n 0 500n 0 501n {vdd} 600n {vdd} 601n 0)
-Vq2 q2 0 PWL(0 {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd} 400n {vdd} 401n 0 500n 0 501n {vdd} 600n {vdd} 601n 0)
-Vq1 q1 0 PWL(0 {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd} 400n {vdd} 401n 0 500n 0 501n {vdd} 600n {vdd} 601n 0)
-Vq0 q0 0 PWL(0 {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd} 400n {vdd} 401n 0 500n 0 501n {vdd} 600n {vdd} 601n 0)
+* bit sources: code 127 from power-up, 128 at 100.2 us, 127 at 100.3 us, 0 at 100.4 us,
+* 255 at 100.5 us, 0 at 100.6 us; edges 1 ns
+Vq7 q7 0 PWL(0 0 100.2u 0 100.201u {vdd} 100.3u {vdd} 100.301u 0 100.5u 0 100.501u {vdd} 100.6u {vdd} 100.601u 0)
+Vq6 q6 0 PWL(0 {vdd} 100.2u {vdd} 100.201u 0 100.3u 0 100.301u {vdd} 100.4u {vdd} 100.401u 0 100.5u 0 100.501u {vdd} 100.6u {vdd} 100.601u 0)
+Vq5 q5 0 PWL(0 {vdd} 100.2u {vdd} 100.201u 0 100.3u 0 100.301u {vdd} 100.4u {vdd} 100.401u 0 100.5u 0 100.501u {vdd} 100.6u {vdd} 100.601u 0)
+Vq4 q4 0 PWL(0 {vdd} 100.2u {vdd} 100.201u 0 100.3u 0 100.301u {vdd} 100.4u {vdd} 100.401u 0 100.5u 0 100.501u {vdd} 100.6u {vdd} 100.601u 0)
+Vq3 q3 0 PWL(0 {vdd} 100.2u {vdd} 100.201u 0 100.3u 0 100.301u {vdd} 100.4u {vdd} 100.401u 0 100.5u 0 100.501u {vdd} 100.6u {vdd} 100.601u 0)
+Vq2 q2 0 PWL(0 {vdd} 100.2u {vdd} 100.201u 0 100.3u 0 100.301u {vdd} 100.4u {vdd} 100.401u 0 100.5u 0 100.501u {vdd} 100.6u {vdd} 100.601u 0)
+Vq1 q1 0 PWL(0 {vdd} 100.2u {vdd} 100.201u 0 100.3u 0 100.301u {vdd} 100.4u {vdd} 100.401u 0 100.5u 0 100.501u {vdd} 100.6u {vdd} 100.601u 0)
+Vq0 q0 0 PWL(0 {vdd} 100.2u {vdd} 100.201u 0 100.3u 0 100.301u {vdd} 100.4u {vdd} 100.401u 0 100.5u 0 100.501u {vdd} 100.6u {vdd} 100.601u 0)
 .include $ROOT/benches/pins.inc
+Xdac vdd 0 vref vline vset b7 b6 b5 b4 b3 b2 b1 b0 out elver_dac
+Rload out 0 100k
+Cload out 0 50p
 
-Xdrv b7 b6 b5 b4 b3 b2 b1 b0 s7 s6 s5 s4 s3 s2 s1 s0 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 vdd 0 elver_drv
-Xlad vsum vdump root vg s7 s6 s5 s4 s3 s2 s1 s0 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 0 elver_ladder
+* time points at most 200 ps apart through the code edges: the pulse's corners are breakpoints
+Vtick tick 0 PULSE(0 1 100.1u 100p 100p 0 200p)
+Rtick tick 0 1k
 
-.save v(vdd) v(s7) v(s6) v(s5) v(s4) v(s3) v(s2) v(s1) v(s0) v(sb7) v(sb6) v(sb5) v(sb4) v(sb3) v(sb2) v(sb1) v(sb0)
+* gear took 40 % fewer iterations than trapezoidal through the power-up, for the same crossings
+.option method=gear
+.save v(vdd) v(xdac.s7) v(xdac.s6) v(xdac.s5) v(xdac.s4) v(xdac.s3) v(xdac.s2) v(xdac.s1) v(xdac.s0) v(xdac.sb7) v(xdac.sb6) v(xdac.sb5) v(xdac.sb4) v(xdac.sb3) v(xdac.sb2) v(xdac.sb1) v(xdac.sb0)
 
 .control
 set num_threads=1
-* steps of at most 200 ps, finer through the edges: 10 ps moved no crossing by more than 0.5 ps
-tran 5p 700n 0 200p uic
+* power-up from vdd = 0, code 127 settled by 100 us (startup bench)
+tran 10n 100.7u 0 10u
+* crossings read against the window's start: meas prints times to 7 digits
+let trel = time - 100u
+setscale trel
 let th = v(vdd)[length(v(vdd))-1] / 2
 let ovmin = 1
 let gapmax = 0
@@ -41,8 +46,8 @@ let bad = 0
 foreach te 199n 499n
   let tup = -1
   let tdn = -1
-  meas tran tup when v(s7)=$&th rise=1 td=$te
-  meas tran tdn when v(sb7)=$&th fall=1 td=$te
+  meas tran tup when v(xdac.s7)=$&th rise=1 td=$te
+  meas tran tdn when v(xdac.sb7)=$&th fall=1 td=$te
   if (tup < 0) | (tdn < 0)
     let bad = bad + 1
   end
@@ -57,8 +62,8 @@ end
 foreach te 299n 599n
   let tup = -1
   let tdn = -1
-  meas tran tup when v(sb7)=$&th rise=1 td=$te
-  meas tran tdn when v(s7)=$&th fall=1 td=$te
+  meas tran tup when v(xdac.sb7)=$&th rise=1 td=$te
+  meas tran tdn when v(xdac.s7)=$&th fall=1 td=$te
   if (tup < 0) | (tdn < 0)
     let bad = bad + 1
   end
@@ -75,8 +80,8 @@ foreach k 6 5 4 3 2 1 0
   foreach te 299n 499n
     let tup = -1
     let tdn = -1
-    meas tran tup when v(s$k)=$&th rise=1 td=$te
-    meas tran tdn when v(sb$k)=$&th fall=1 td=$te
+    meas tran tup when v(xdac.s$k)=$&th rise=1 td=$te
+    meas tran tdn when v(xdac.sb$k)=$&th fall=1 td=$te
     if (tup < 0) | (tdn < 0)
       let bad = bad + 1
     end
@@ -91,8 +96,8 @@ foreach k 6 5 4 3 2 1 0
   foreach te 199n 399n 599n
     let tup = -1
     let tdn = -1
-    meas tran tup when v(sb$k)=$&th rise=1 td=$te
-    meas tran tdn when v(s$k)=$&th fall=1 td=$te
+    meas tran tup when v(xdac.sb$k)=$&th rise=1 td=$te
+    meas tran tdn when v(xdac.s$k)=$&th fall=1 td=$te
     if (tup < 0) | (tdn < 0)
       let bad = bad + 1
     end

@@ -142,14 +142,23 @@ edge leaves no Verilog time ahead of ngspice. Icarus in d_cosim stops with time 
 
 ## Driver
 
-`elver_drv` drives the ladder's branch switches, with `elver_ladder` as the load, the lines at
-vline, an ideal 10 uA sink at root and vg from a fixed source (0.97 V, where the first cut's
-root sat at about 0.28 V at tt; the switches' load hardly depends on it). The codes go
-127 -> 128 -> 127 -> 0 -> 255 -> 0 with 1 ns bit edges, so every bit rises and falls at least
-twice. The deck prints overlap_ns, the shortest time over every crossing of every bit that both
-gates of a pair are above vdd / 2, and gap_ns, the longest time both are below vdd / 2 (0 if
-never). Each crossing is two `meas ... when` lines started at the edge. A measure that does not
-run leaves its sentinel (-1), and the deck then prints neither figure.
+`elver_drv` is judged where it stands in the DAC, so its switches see the ladder at the vg and
+root that the V-to-I gives them. The DAC powers up from vdd = 0 (a 10 us ramp) at code 127, and
+from 100 us the codes go 127 -> 128 -> 127 -> 0 -> 255 -> 0, 100 ns apart with 1 ns bit edges,
+so every bit rises and falls at least twice. A pulse on a node of its own puts a breakpoint
+every 100 ps through the edges. Time points of at most 50 ps gave the same crossings to 0.1 ps
+(tt_1v8_27 and ff_1v9_m40). Gear integration took 40 % fewer iterations than trapezoidal
+through the power-up, for the same crossings.
+
+The deck prints overlap_ns, the shortest time over every crossing of every bit that both gates
+of a pair are above vdd / 2, and gap_ns, the longest time both are below vdd / 2 (0 if never).
+Each crossing is two `meas ... when` lines started at the edge, on a time scale that starts at
+100 us, because meas prints its times to seven digits. A measure that does not run leaves its
+sentinel (-1), and the deck then prints neither figure.
+
+An earlier form of the bench drove the ladder alone, with an ideal 10 uA sink at root and vg
+from a fixed source. It read overlaps within 2 ps of the present ones (0.4091 against 0.4078 ns
+at tt_1v8_27, 0.2962 against 0.2954 ns at ff_1v9_m40).
 
 ## Loop gains
 
