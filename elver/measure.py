@@ -96,7 +96,8 @@ def reversal(t, v, t_edge, final, tol=HALF_LSB_V):
     The step's direction runs from the last sample before t_edge (the first sample when none
     lies before it) to final. The figure is the largest fall below the highest value reached
     so far (a rising step) or rise above the lowest (a falling step); a monotonic approach
-    gives 0. A step whose start lies inside the band gives 0.
+    gives 0. A step whose start lies inside the band gives 0. The output enters the band at a
+    sample inside it or between two samples on either side of final.
     """
     t = _finite(t, "time")
     v = _finite(v, "output")
@@ -116,11 +117,14 @@ def reversal(t, v, t_edge, final, tol=HALF_LSB_V):
     sign = 1.0 if final > start else -1.0
     best = sign * start
     worst = 0.0
+    previous = start
     for x in v[first:]:
-        if abs(x - final) <= tol:
+        # a fast output can pass the band between two samples
+        if abs(x - final) <= tol or (x - final) * (previous - final) < 0:
             return worst
         best = max(best, sign * x)
         worst = max(worst, best - sign * x)
+        previous = x
     raise MeasureError("the output never enters its band around the final value")
 
 def _finite(values, what):

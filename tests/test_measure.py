@@ -139,6 +139,19 @@ def test_reversal_ends_at_the_first_entry_into_the_band():
     assert measure.reversal(t, v, 1e-6, 1.499) == 0.0
 
 
+@pytest.mark.parametrize("rising", [True, False])
+def test_reversal_ends_where_the_output_passes_the_band_between_samples(rising):
+    # a 1 V/us slew sampled every 20 ns (20 mV apart against a band 3.9 mV wide) that passes
+    # 1.5 V between 1.49 and 1.51 V, overshoots to 1.53 V and decays back: no reversal
+    t = [0.9e-6] + [1e-6 + k * 20e-9 for k in range(200)]
+    v = [0.5] + [0.51 + 0.02 * k if k <= 51 else 1.5 + 0.03 * math.exp(-(k - 51) / 25) for k in range(200)]
+    if not rising:
+        v = _mirror(v)
+    final = 1.5 if rising else 0.5
+    assert not any(abs(x - final) <= measure.HALF_LSB_V for x in v[:100])
+    assert measure.reversal(t, v, 1e-6, final) == 0.0
+
+
 def test_reversal_of_a_step_that_never_arrives_gives_no_figure():
     t, v = step("step_unsettled.txt")
     with pytest.raises(MeasureError, match="never enters"):
