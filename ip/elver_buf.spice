@@ -31,14 +31,14 @@ XN6  gn vbc f2 vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20
 XP7  m  m  vdd vdd sky130_fd_pr__pfet_01v8_lvt W=70 L=6 ad=20.3 as=20.3 pd=140.58 ps=140.58
 XP8  gp m  vdd vdd sky130_fd_pr__pfet_01v8_lvt W=70 L=6 ad=20.3 as=20.3 pd=140.58 ps=140.58
 
-*** SLEW BOOST
-* Off in the linear range. An overdriven pair floods one fold node, which turns XSB1 (out
-* rising) or XSB2 (out falling) on. XSL caps each boost at 18 uA, because an uncapped boost
-* drove a relaxation on the falling step at ss_1v7_m40.
-XSB1 gn f1 sb1 vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSL1 sb1 nb vss vss sky130_fd_pr__nfet_01v8 W=39 L=16 ad=11.31 as=11.31 pd=78.58 ps=78.58
-XSB2 m  f2 sb2 vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSL2 sb2 nb vss vss sky130_fd_pr__nfet_01v8 W=39 L=16 ad=11.31 as=11.31 pd=78.58 ps=78.58
+*** FOLD CLAMPS
+* An overdriven pair puts up to 4 uA more than its sink into one fold node. A diode holds that
+* node near 0.7 V rather than at the tail, so its cascode conducts again some 20 ns after the
+* pair turns. lvt L=2: off at rest (0.1 uA at ff_1v9_125, where the fold nodes sit at 0.35 V).
+* No slew boost: one switched by these nodes and capped at 18 uA slewed the output in bursts at
+* 7 MHz (the settling bench's falling step at ss_1v7_m40).
+XCL1 f1 f1 vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCL2 f2 f2 vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *** FLOATING CLASS-AB CONTROL
 * floating pair between gp and gn
