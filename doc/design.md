@@ -156,6 +156,54 @@ offset-nulling loop around it (a composite amplifier).
   offset, the nulling loop takes of the order of 1.2 ms plus its 1.3 ms time constant to
   remove it: the startup row is judged at the corners without mismatch.
 
+## Slewing
+
+A full-scale step overdrives the fast pair. Its whole tail goes to one side, and one fold node
+receives about 4 uA more than its sink takes, so the cascode above it turns off and the node
+rises until something takes the excess.
+
+In the fourth cut that node rose to the tail (f2 at 1.2 V, ss_1v7_m40) and turned on a slew
+boost (XSB1 or XSB2, each capped at about 18 uA) that added its current at the output
+devices' gates. The falling step then slewed in bursts (the plot's left half). The boost's gate
+was the fold node itself, which integrates the pair's excess current on its own capacitance,
+so the boost came on about 100 ns after the pair turned and went off only once the node had
+been discharged again. While it was on the output fell at 3 to 4 V/us, and Cf pulled vsum past
+vref within that delay. The other fold node then flooded and the other boost fired. The two
+boosts took turns at about 7 MHz for 2 us, with vsum between 328 and 768 mV, gp and gn
+swinging 0.6 V and XPO and XNO cut off in turn (peaks of 1.4 and 0.9 mA), until the error was
+too small to overdrive the pair. The cap sets the amplitude of this relay but not whether it
+runs, and the first cut's relay (failure note 5) was the same mechanism without it. The rise
+had the same loop on one side: XSB1 switched at about 12 MHz with f1 near its threshold and
+the output reversed 35 mV at ss_1v7_m40.
+
+The buffer now has no boost. An lvt diode (W=1 L=2) on each fold node takes the excess at
+0.68 to 0.72 V, so the pair stays saturated and the cascode conducts again some 20 ns after
+the pair turns. Both steps slew at the sink current into the two Miller capacitors (about
+0.5 V/us at ss_1v7_m40) and reach their band without a reversal of the buffer's own (the
+plot's right half). What the settling bench still reads as a reversal, 1.8 to 3.6 mV in the
+first 20 to 35 ns after the code edge, is the switches' edge coupled through vsum to the
+output, and it is the same as before the change. At rest the diodes carry at most 0.1 uA
+(ff_1v9_125, where the fold nodes sit at 0.35 V).
+
+The settling bench at each corner, before (the fourth cut) and after, reversals in LSB and
+times in us:
+
+| corner | reversal rise | reversal fall | settle_rise | settle_fall | lowest vsum on the rise (mV) | vg's excursion on the rise (mV) |
+|---|---|---|---|---|---|---|
+| tt_1v8_27 | 0.52 / 0.52 | 23.9 / 0.77 | 4.31 / 4.83 | 3.05 / 2.66 | 427 / 378 | -54 / -99 |
+| ss_1v7_m40 | 9.07 / 0.48 | 132.0 / 0.64 | 3.23 / 4.98 | 3.82 / 3.41 | 424 / 376 | -55 / -101 |
+| ss_1v7_125 | 0.59 / 0.59 | 3.86 / 0.79 | 7.62 / 8.22 | 4.09 / 3.71 | 430 / 386 | -51 / -86 |
+| ff_1v9_m40 | 6.76 / 0.46 | 40.8 / 0.76 | 2.77 / 3.28 | 2.27 / 1.90 | 427 / 375 | -54 / -104 |
+| ff_1v9_125 | 0.58 / 0.58 | 0.92 / 0.91 | 5.22 / 5.79 | 2.40 / 1.91 | 427 / 382 | -52 / -91 |
+
+The cost is on the rise. Without the boost the output answers the ladder's step more slowly,
+so vsum dips about 45 mV further, vg's excursion nearly doubles and the rise takes 0.5 to
+1.7 us longer. Its overshoot grows with the dip (54 against 25 mV at ss_1v7_125, 39 against
+4 mV at ff_1v9_m40), and such an overshoot passes the 0.5 LSB band between two samples of
+the bench, which the reversal reading counts as an entry into the band.
+
+![Full-scale fall at ss_1v7_m40](plots/buffer_fall.png)
+
 ## Operating points
 
 The DAC has one DC state in its supply range (design review R23). Held in each candidate second
