@@ -8,7 +8,9 @@ buffer's internal nodes and the currents of its output, fold and class-AB device
 each step's settling time and the output's largest reversal before it first enters its
 0.5 LSB band (elver.measure), and with --swings the lowest and highest value of each node in
 the 3 us after the fall's edge. "design" is the buffer in ip/; "before" and the variants
-named after it are edits of the fourth cut's buffer (commit 4132af8), with its slew boost.
+named after it are edits of the fourth cut's buffer (commit 4132af8), with its slew boost;
+"clamps" and the mirror variants are the fold clamps without mirrors (commit 7f71e69) and
+edits of it.
 Decks and waveforms go to build/dev/r39/.
 """
 import argparse
@@ -27,6 +29,7 @@ from op_states import SPICEINIT, header  # noqa: E402
 
 OUT = os.path.join(ROOT, "build", "dev", "r39")
 BEFORE = "4132af8"
+CLAMPS = "7f71e69"
 CELLS = ("elver_bias", "elver_vi", "elver_rnet", "elver_ladder", "elver_drv", "elver_buf", "elver_dac")
 RISE, FALL, END = 100e-6, 140e-6, 150e-6
 NODES = ["out", "xdac.vsum"] + ["xdac.xbuf." + n for n in
@@ -179,6 +182,23 @@ def mirror_rise(w):
     return [(CL2, CL2 + f"\nXSB1 gn f1 vss vss sky130_fd_pr__nfet_01v8_lvt W={w} L=2")]
 
 
+def mirror_both(w):
+    """Rising and falling boosts that mirror the clamps' currents into gn and m, w / 1 times."""
+    return [(CL2, CL2 + f"\nXSB1 gn f1 vss vss sky130_fd_pr__nfet_01v8_lvt W={w} L=2"
+             f"\nXSB2 m  f2 vss vss sky130_fd_pr__nfet_01v8_lvt W={w} L=2")]
+
+
+CL1 = "XCL1 f1 f1 vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+
+
+def clamps_mirrored(model, length, ratio=4):
+    """Clamps of W=1 and mirrors of W=ratio, both of this model and length."""
+    dev = f"vss vss sky130_fd_pr__{model}"
+    return [(CL1, f"XCL1 f1 f1 {dev} W=1 L={length}"),
+            (CL2, f"XCL2 f2 f2 {dev} W=1 L={length}\nXSB1 gn f1 {dev} W={ratio} L={length}"
+                  f"\nXSB2 m  f2 {dev} W={ratio} L={length}")]
+
+
 NO_BOOST = [(SB1, SB1.replace("gn f1", "gn vss")), (SB2, SB2.replace("m  f2", "m  vss"))]
 
 # name: (revision of elver_buf, or None for ip/; edits of its lines)
@@ -192,8 +212,13 @@ VARIANTS = {
     "clamp2": (BEFORE, clamp(2)),
     "clamp8": (BEFORE, clamp(8)),
     "clamp1l2": (BEFORE, clamp(1, 2)),
-    "mirror_rise2": (None, mirror_rise(2)),
-    "mirror_rise4": (None, mirror_rise(4)),
+    "clamps": (CLAMPS, []),
+    "mirror_rise2": (CLAMPS, mirror_rise(2)),
+    "mirror_rise4": (CLAMPS, mirror_rise(4)),
+    "mirror_both2": (CLAMPS, mirror_both(2)),
+    "mirror_both4": (CLAMPS, mirror_both(4)),
+    "mirror_rvt_l2": (CLAMPS, clamps_mirrored("nfet_01v8", 2)),
+    "mirror_lvt_l4": (CLAMPS, clamps_mirrored("nfet_01v8_lvt", 4)),
 }
 
 

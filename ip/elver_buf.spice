@@ -31,14 +31,20 @@ XN6  gn vbc f2 vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20
 XP7  m  m  vdd vdd sky130_fd_pr__pfet_01v8_lvt W=70 L=6 ad=20.3 as=20.3 pd=140.58 ps=140.58
 XP8  gp m  vdd vdd sky130_fd_pr__pfet_01v8_lvt W=70 L=6 ad=20.3 as=20.3 pd=140.58 ps=140.58
 
-*** FOLD CLAMPS
+*** FOLD CLAMPS AND SLEW MIRRORS
 * An overdriven pair puts up to 4 uA more than its sink into one fold node. A diode holds that
-* node near 0.7 V rather than at the tail, so its cascode conducts again some 20 ns after the
-* pair turns. lvt L=2: off at rest (0.1 uA at ff_1v9_125, where the fold nodes sit at 0.35 V).
-* No slew boost: one switched by these nodes and capped at 18 uA slewed the output in bursts at
-* 7 MHz (the settling bench's falling step at ss_1v7_m40).
-XCL1 f1 f1 vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCL2 f2 f2 vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* node near 0.75 V rather than at the tail, so its cascode conducts again some 20 ns after the
+* pair turns.
+XCL1 f1 f1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCL2 f2 f2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* each diode's current 4 times into gn (out rising) or m (out falling)
+* A mirror follows the pair's excess at once. The fourth cut's boost, switched by the fold node
+* itself, which integrated that excess, slewed the falling step in bursts at 7 MHz. Both sides
+* are mirrored, so that their currents at rest cancel. Regular VT keeps these at 0.06 uA at
+* ff_1v9_125, where the fold nodes sit at 0.35 V: lvt mirrors drew 0.4 uA there, whose gm
+* cost 3.7 deg of pm_buffer at 200 pF.
+XSB1 gn f1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSB2 m  f2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 *** FLOATING CLASS-AB CONTROL
 * floating pair between gp and gn
