@@ -1,4 +1,4 @@
-"""Development script: the plot of the full-scale fall at ss_1v7_m40 before and after the fold clamps.
+"""Development script: a plot of the full-scale fall at ss_1v7_m40 before and after R39's fix.
 
     python3 dev/r39_plot.py [--out doc/plots/buffer_fall.png] [--jobs 2]
 
@@ -34,7 +34,7 @@ def main(argv):
         folders = dict(zip(names, pool.map(lambda n: r39_fall.run(n, CORNER), names)))
 
     fig, axes = plt.subplots(2, 2, figsize=(8, 4.8), sharex=True, sharey="row")
-    titles = {"before": "fourth cut (slew boost)", "design": "fold clamps, no boost"}
+    titles = {"before": "fourth cut (switched slew boost)", "design": "fold clamps and their mirrors"}
     for col, name in enumerate(names):
         t, w = r39_fall.waves(folders[name])
         idx = [i for i in range(len(t)) if r39_fall.FALL - 0.1e-6 <= t[i] <= r39_fall.FALL + SPAN]

@@ -41,7 +41,7 @@ XCL2 f2 f2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 * A mirror follows the pair's excess at once. The fourth cut's boost, switched by the fold node
 * itself, which integrated that excess, slewed the falling step in bursts at 7 MHz. Both sides
 * are mirrored, so that their currents at rest cancel. Regular VT keeps these at 0.06 uA at
-* ff_1v9_125, where the fold nodes sit at 0.35 V: lvt mirrors drew 0.4 uA there, whose gm
+* ff_1v9_125, where the fold nodes sit at 0.35 V. lvt mirrors drew 0.4 uA there, and their gm
 * cost 3.7 deg of pm_buffer at 200 pF.
 XSB1 gn f1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSB2 m  f2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -176,31 +176,44 @@ runs, and the first cut's relay (failure note 5) was the same mechanism without 
 had the same loop on one side: XSB1 switched at about 12 MHz with f1 near its threshold and
 the output reversed 35 mV at ss_1v7_m40.
 
-The buffer now has no boost. An lvt diode (W=1 L=2) on each fold node takes the excess at
-0.68 to 0.72 V, so the pair stays saturated and the cascode conducts again some 20 ns after
-the pair turns. Both steps slew at the sink current into the two Miller capacitors (about
-0.5 V/us at ss_1v7_m40) and reach their band without a reversal of the buffer's own (the
-plot's right half). What the settling bench still reads as a reversal, 1.8 to 3.6 mV in the
-first 20 to 35 ns after the code edge, is the switches' edge coupled through vsum to the
-output, and it is the same as before the change. At rest the diodes carry at most 0.1 uA
-(ff_1v9_125, where the fold nodes sit at 0.35 V).
+The buffer now has no switched boost. A diode (nfet_01v8 W=1 L=2) on each fold node takes the
+excess at 0.74 to 0.78 V, so the pair stays saturated and the cascode conducts again some
+20 ns after the pair turns. A device four times the diode's size mirrors that current into the
+output gates (gn on the rise, m on the fall). This boost is proportional to the pair's excess
+and follows it without delay, so it cannot hold itself on after the pair has turned. Both
+steps reach their band without a reversal of the buffer's own (the plot's right half).
 
-The settling bench at each corner, before (the fourth cut) and after, reversals in LSB and
-times in us:
+At rest the mirrors carry at most 0.06 uA (ff_1v9_125, where the fold nodes sit at 0.35 V).
+Their gm adds to the fast path's, and lvt mirrors, with 0.4 uA there, cost 3.7 deg of phase
+margin at 200 pF (52.9 deg). Both sides are mirrored so that the rest currents cancel. A
+rising mirror alone moved vsum 4.4 mV at rest at ff_1v9_125 and raised the fall's reversal to
+4.2 mV.
+
+What the settling bench still reads as a reversal, 1.8 to 3.6 mV in the first 30 ns after
+the code edge, is not the buffer's. When the ladder's current leaves vsum on the falling edge,
+vsum jumps about 37 mV before the buffer answers, and Cf couples that jump to the output
+across its 50 pF (about 5 / 55 of it). It is the same before and after the change and leaves
+0.07 LSB of margin to the 1 LSB row at ff_1v9_125.
+
+lvt clamps without mirrors (commit 7f71e69) also removed the bursts, but the rise then slewed
+at the sink current alone. vsum dipped about 45 mV further, vg's excursion nearly doubled,
+the rise's overshoot doubled (54 against 25 mV at ss_1v7_125) and settle_rise grew to
+8.22 us at ss_1v7_125. With the mirrors these return to the fourth cut's values.
+
+The settling bench at each corner, before (the fourth cut), with clamps alone, and with
+clamps and mirrors (the design), reversals in LSB and times in us:
 
 | corner | reversal rise | reversal fall | settle_rise | settle_fall | lowest vsum on the rise (mV) | vg's excursion on the rise (mV) |
 |---|---|---|---|---|---|---|
-| tt_1v8_27 | 0.52 / 0.52 | 23.9 / 0.77 | 4.31 / 4.83 | 3.05 / 2.66 | 427 / 378 | -54 / -99 |
-| ss_1v7_m40 | 9.07 / 0.48 | 132.0 / 0.64 | 3.23 / 4.98 | 3.82 / 3.41 | 424 / 376 | -55 / -101 |
-| ss_1v7_125 | 0.59 / 0.59 | 3.86 / 0.79 | 7.62 / 8.22 | 4.09 / 3.71 | 430 / 386 | -51 / -86 |
-| ff_1v9_m40 | 6.76 / 0.46 | 40.8 / 0.76 | 2.77 / 3.28 | 2.27 / 1.90 | 427 / 375 | -54 / -104 |
-| ff_1v9_125 | 0.58 / 0.58 | 0.92 / 0.91 | 5.22 / 5.79 | 2.40 / 1.91 | 427 / 382 | -52 / -91 |
+| tt_1v8_27 | 0.52 / 0.52 / 0.53 | 23.9 / 0.77 / 0.78 | 4.31 / 4.83 / 4.39 | 3.05 / 2.66 / 3.00 | 427 / 378 / 422 | -54 / -99 / -63 |
+| ss_1v7_m40 | 9.07 / 0.48 / 0.48 | 132.0 / 0.64 / 0.65 | 3.23 / 4.98 / 3.12 | 3.82 / 3.41 / 3.74 | 424 / 376 / 424 | -55 / -101 / -59 |
+| ss_1v7_125 | 0.59 / 0.59 / 0.60 | 3.86 / 0.79 / 0.80 | 7.62 / 8.22 / 7.71 | 4.09 / 3.71 / 4.04 | 430 / 386 / 422 | -51 / -86 / -59 |
+| ff_1v9_m40 | 6.76 / 0.46 / 0.46 | 40.8 / 0.76 / 0.77 | 2.77 / 3.28 / 2.84 | 2.27 / 1.90 / 2.22 | 427 / 375 / 425 | -54 / -104 / -60 |
+| ff_1v9_125 | 0.58 / 0.58 / 0.58 | 0.92 / 0.91 / 0.93 | 5.22 / 5.79 / 5.32 | 2.40 / 1.91 / 2.34 | 427 / 382 / 417 | -52 / -91 / -63 |
 
-The cost is on the rise. Without the boost the output answers the ladder's step more slowly,
-so vsum dips about 45 mV further, vg's excursion nearly doubles and the rise takes 0.5 to
-1.7 us longer. Its overshoot grows with the dip (54 against 25 mV at ss_1v7_125, 39 against
-4 mV at ff_1v9_m40), and such an overshoot passes the 0.5 LSB band between two samples of
-the bench, which the reversal reading counts as an entry into the band.
+A rise that overshoots passes the 0.5 LSB band quickly, often between two samples 20 ns
+apart, and the reversal reading takes such a pass as an entry into the band. Without that,
+the clamps' 39 mV overshoot at ff_1v9_m40 read as a reversal of 9.4 LSB.
 
 ![Full-scale fall at ss_1v7_m40](plots/buffer_fall.png)
 
