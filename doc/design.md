@@ -183,6 +183,14 @@ output gates (gn on the rise, m on the fall). This boost is proportional to the 
 and follows it without delay, so it cannot hold itself on after the pair has turned. Both
 steps reach their band without a reversal of the buffer's own (the plot's right half).
 
+The relay needs a delay between the pair's turn and the boost's, and no node now integrates
+the excess, so the cure does not rest on a corner's speed or threshold. The clamped fold node
+sits between 0.74 and 0.78 V at every corner, and the mirrors' gates are that node. The settling bench read reversals of 0.46 to 0.60 LSB on the
+rise and 0.65 to 0.93 LSB on the fall at the five corners, and 0.47 to 0.48 and 0.72 to 0.73
+LSB at the two cold crossings where the relay was strongest (ss_1v9_m40 and ff_1v7_m40), on
+the extracted ladder (`signoff sim ... settling`, development runs of this issue). The sign-off
+run's figures are in the README's table.
+
 At rest the mirrors carry at most 0.06 uA (ff_1v9_125, where the fold nodes sit at 0.35 V).
 Their gm adds to the fast path's, and lvt mirrors, with 0.4 uA there, cost 3.7 deg of phase
 margin at 200 pF (52.9 deg). Both sides are mirrored so that the rest currents cancel. A
