@@ -1,18 +1,4 @@
-"""Development decks of the buffer's full-scale steps (design review R39): not benches.
-
-    python3 dev/r39_fall.py [--corner C ...] [--only NAME ...] [--jobs N] [--tmax 20n] [--swings]
-
-Each variant powers the DAC up from vdd = 0 (as the settling bench does), steps 0 -> 255 at
-100 us and 255 -> 0 at 140 us into 100 kOhm || 50 pF on the schematic ladder, and saves the
-buffer's internal nodes and the currents of its output, fold and class-AB devices. It prints
-each step's settling time and the output's largest reversal before it first enters its
-0.5 LSB band (elver.measure), and with --swings the lowest and highest value of each node in
-the 3 us after the fall's edge. "design" is the buffer in ip/; "before" and the variants
-named after it are edits of the fourth cut's buffer (commit 4132af8), with its slew boost;
-"clamps" and the mirror variants are the fold clamps without mirrors (commit 7f71e69) and
-edits of it.
-Decks and waveforms go to build/dev/r39/.
-"""
+"""Development decks of the buffer's full-scale steps (design review R39), not benches: python3 dev/r39_fall.py --help."""
 import argparse
 import os
 import re

@@ -1,12 +1,4 @@
-"""Development script: a plot of the full-scale fall at ss_1v7_m40 before and after R39's fix.
-
-    python3 dev/r39_plot.py [--out doc/plots/buffer_fall.png] [--jobs 2]
-
-Runs dev/r39_fall.py's decks "before" (the fourth cut's buffer, commit 4132af8, with its slew
-boost) and "design" (ip/elver_buf.spice) at ss_1v7_m40 on the schematic ladder, and plots the
-3 us after the 255 -> 0 edge: the output and vsum, and the fold nodes f1 and f2, whose
-flooding switched the boost.
-"""
+"""Development script: the plot of the full-scale fall at ss_1v7_m40 before and after the fix of design review R39."""
 import argparse
 import os
 import sys

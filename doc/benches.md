@@ -20,8 +20,8 @@ DNL, an offset or an output level run at reltol 1e-5 (the configuration's `relto
 |---|---|---|---|---|
 | transfer | transfer.sp | transient staircase of 256 codes | INL, DNL, output at codes 0 and 255, line offset, saturation margins | inl, dnl, out_zero, out_full, typical_inl, typical_zero, typical_full, dnl_fast, line_offset |
 | lineoffset | transfer.sp at the row's voff | as transfer | INL with an offset between the lines | inl_line_offset |
-| settling | settling.sp | two transients from vdd = 0, one operating point | settling time and reversal of each step | settle_rise, settle_fall |
-| startup | startup.sp | six transients from vdd = 0 | time to a valid output, vdd current | startup |
+| settling | settling.sp | two transients from vdd = 0, one operating point | settling time and reversal of each step | settle_rise, settle_fall, reversal_rise, reversal_fall |
+| startup | startup.sp | six transients from vdd = 0 | time to a valid output, vdd current | startup, cold_startup |
 | softstart | softstart.sp | transient with the logic in d_cosim | largest downward step, error at the end | softstart_monotonic, softstart_end |
 | driver | driver.sp | transient of the drivers into the ladder | make-before-break overlap and gap | mbb_overlap |
 | bufloop | bufloop.sp | AC, Tian's double injection | phase margin and loop gain at four codes | pm_buffer |
@@ -140,6 +140,14 @@ the settled value (end_error_lsb).
 Verilator's model has no time of its own, so a time step that ngspice rejects after a clock
 edge leaves no Verilog time ahead of ngspice. Icarus in d_cosim stops with time reversals.
 
+With XSPICE devices present, ngspice cuts trtol from 7 to 1 for the whole circuit, so the deck
+sets it back to 7 (`set xtrtol=7`). Most time points sit in the 2 ns around each code edge,
+where the pin inverters and the drivers switch, and trtol 7 halves them. No code's read moved
+by more than 0.04 LSB against trtol 1, where the smallest rise between codes is 0.94 LSB
+(development runs of this issue at the five corners). A slower clock with an interval of one
+cycle would save little, because the clock's edges add only about 8 of the some 240 time points
+of a code. A maximum step of 4 us and gear integration both took more points.
+
 ## Driver
 
 `elver_drv` is judged where it stands in the DAC, so its switches see the ladder at the vg and
@@ -159,6 +167,17 @@ sentinel (-1), and the deck then prints neither figure.
 An earlier form of the bench drove the ladder alone, with an ideal 10 uA sink at root and vg
 from a fixed source. It read overlaps within 2 ps of the present ones (0.4091 against 0.4078 ns
 at tt_1v8_27, 0.2962 against 0.2954 ns at ff_1v9_m40).
+
+## Planted faults
+
+Each planted fault (`tests/faults/`, applied by signoff to a copy) reruns the one row that must
+fail, at that row's corners. no_startup, the start-up devices of elver_bias removed, fails
+cold_startup, the start-up row at ss_1v7_m40. The stuck DAC's six runs take about 25 s of CPU
+there against 12 minutes at tt_1v8_27, where ngspice crawls through the stuck bias, and it is
+never valid at either corner (the output stays at 0.78 V and 0.91 V at every code). rf_short,
+one Rf unit shorted, fails typical_full, the output at code 255 at tt_1v8_27, with one transfer
+run (1.296 V against 1.466 V at least). ramp_counter, the ramp's interval counter one bit
+short, fails the logic bench.
 
 ## Loop gains
 
@@ -212,6 +231,8 @@ integrator still held, then operating points at codes 0, 1, 2, 4 ... 128 and 255
 transistors' run gives the parameters (`elver.model_fit`), written as params.mod. The model's
 run gives its settling times, measured as the transistors' are. The bench prints
 settle_error_pct (the worse of rise and fall), both runs' settling times and the parameters.
+The step decks run at a maximum step of 100 ns, finer where the output moves. Against 20 ns the
+transistors' settling times moved by less than 0.1 %.
 
 The static transfer is out(code) = vref + offset + the sum of w_k over the bits that are set,
 with the offset and the weights read from the operating points. The dynamics are the model's
