@@ -91,6 +91,7 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
 - The slew boost oscillated as a relay at ss_1v7_m40 (out swinging 0.05 to 1.5 V, 3 mA
   supply peaks): an uncapped boost with Cf coupling out into vsum. Fix: each boost capped
   by a mirror at about 18 uA.
+  The cap did not remove the relay, only shrank it (note 19).
 
 ## 6. Ladder below pinch-off with root held flat: cold INL against hot vg
 
@@ -477,3 +478,58 @@ benches' (bufloop, biasloop, psrr, noise) converge at every corner (the whole ru
   6. The slow output at 1/4 of a unit puts the vg loop's crossover at 2.7 to 3.4 kHz at the
      hot corners (biasloop), twice that at 1/8, with the same 92 to 93 deg of margin.
 - Result: in the settling note (`settling.md`), from the clean-clone run that the README names.
+
+## 19. The full-scale fall slewed in bursts (design review R39)
+
+- Seen: the fourth cut's settling bench. At ss_1v7_m40 the output swung between about 0.4 and
+  1.2 V at about 7 MHz for 2 us after the 255 -> 0 edge, and still settled in 3.83 us, so
+  settle_fall was met. Before first entering its 0.5 LSB band the fall reversed by 132 LSB
+  there and 23.9 LSB at tt (settling bench, development run of this issue on commit 4132af8).
+- Cause: the slew boost's gate was the flooded fold node, which integrates the pair's excess
+  current. The boost came on about 100 ns after the pair turned and went off only after the
+  node had been discharged, while Cf pulled vsum past vref, so the two boosts fired in turn.
+  The 18 uA cap of note 5 set the relay's amplitude (26 to 32 uA were measured through the
+  capped boosts at ss_1v7_m40) but not whether it ran.
+- Tried: (a) no boost and no clamp: a fall reversal of 1.1 LSB at ss_1v7_m40 and the rise
+  8.89 us at ss_1v7_125, since f2 flooded to 1.45 V and its cascode restarted late and kicked
+  gp and gn; (b) an lvt clamp W=2 L=1 on each fold node: no bursts, but 0.25 uA at rest at
+  ff_1v9_125, 10 % of the cascode's current; (c) lvt clamps W=1 L=2 alone: reversals met, but
+  the rise slewed at the sink current alone (vsum 45 mV lower, vg's excursion nearly doubled,
+  settle_rise 8.22 us at ss_1v7_125); (d) a rising mirror alone: 0.4 uA into gn moved vsum
+  4.4 mV at rest at ff_1v9_125 and the fall's reversal rose to 1.08 LSB; (e) lvt mirrors on
+  both sides: pm_buffer 52.9 deg at ff_1v9_125 with 200 pF, from the mirrors' gm at 0.4 uA.
+- Fix: regular-VT diode clamps (W=1 L=2) on both fold nodes, each mirrored four times into the
+  output gates (W=4 L=2), a boost that follows the pair's excess without delay. Reversals
+  0.46 to 0.60 LSB rising and 0.65 to 0.93 falling at the five corners (design note
+  "Slewing").
+
+## 20. The code sweep still slower than its price (this issue)
+
+- Seen: the transfer bench took about 68 s a sweep in the clean-clone run of 83fe9d4, 72
+  core-minutes for its 70 sweeps. The aim was about 25 s a sweep.
+- Tried: (a) one operating point at full vdd with the start-up timer's nodesets, instead of
+  the power-up: gmin stepping "completed" on a wrong state at tt (the output at 1.621 V, root
+  at 56 nV, INL 285.8 LSB), which no transient-op check would refuse; (b) one operating point
+  per code in the control loop: not run, because ngspice's `op` starts again from its initial
+  guesses, and a DC sweep that continues from the last code needed gmin stepping at every code
+  (note 11); (c) edges of 10 ns: 3.2 times the iterations at ff_1v9_m40; (d) holds of 5 ms
+  rather than 10 ms: 2 % fewer iterations, since each edge restarts the step at 0.04 ns and a
+  code costs about 33 time points whatever its hold; (e) a cheaper power-up (trapezoidal, the
+  default trtol, a 100 us ramp, itl4 = 40, minbreak = 2 ns): none took fewer iterations.
+- Fix, in part: codes held 10 ms after code 0's 0.1 s, device bypass and the KLU solver. A sweep
+  takes about 43 % of the CPU time of the 0.1 s staircase (about 30 s on the earlier scale), and
+  every figure agrees with it within 0.003 LSB. The rest of the cost is in the Newton
+  iterations of each code's edge.
+
+## 21. The start-up bench not made cheaper (this issue)
+
+- Seen: the 1 ms vdd ramps at codes 128 and 255 take most of the bench's 19 core-minutes, at
+  tt_1v8_27 and ss_1v7_125 (108 to 343 s a run). Between vdd 0.2 and 0.4 V the time step
+  cycles between 1.6 and 13 ns.
+- Tried: a shorter tail after the ramp (the nulling loop still moves the output by up to
+  0.011 LSB at 2.5 ms, and the tail holds only about 300 of 2500 to 8900 points); itl4 = 30
+  (the same points); gear integration (unfinished after 421 s); xmu = 0.4 (17 % fewer points,
+  not adopted because its damping could hide ringing in a bench judged on settling).
+- Left: the bench as it was. The jitter of the step sits on the kit devices' body nodes at the
+  microvolt level, and its cause was not found.
+
