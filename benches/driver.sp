@@ -28,7 +28,7 @@ Vtick tick 0 PULSE(0 1 100.1u 100p 100p 0 200p)
 Rtick tick 0 1k
 
 * gear took 40 % fewer iterations than trapezoidal through the power-up, for the same crossings
-.option method=gear
+.option method=gear bypass=1 klu
 .save v(vdd) v(xdac.s7) v(xdac.s6) v(xdac.s5) v(xdac.s4) v(xdac.s3) v(xdac.s2) v(xdac.s1) v(xdac.s0) v(xdac.sb7) v(xdac.sb6) v(xdac.sb5) v(xdac.sb4) v(xdac.sb3) v(xdac.sb2) v(xdac.sb1) v(xdac.sb0)
 
 .control

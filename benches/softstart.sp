@@ -52,6 +52,8 @@ set num_threads=1
 set xtrtol=7
 
 * RUN 1: SOFT START FROM ZERO
+* device bypass through the transient only: the operating point at full vdd needs it off
+option bypass=1
 tran 10n 1.16m 0 1u
 wrdata softstart.dat v(out) v(vdd) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
 
@@ -59,6 +61,7 @@ wrdata softstart.dat v(out) v(vdd) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b
 alterparam hold = 1
 alterparam static = 1
 reset
+option bypass=0
 op
 wrdata softstart_final.dat v(out)
 .endc

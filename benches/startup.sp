@@ -23,6 +23,9 @@ Vcode code 0 0
 Xdac vdd 0 vref vline vset b7 b6 b5 b4 b3 b2 b1 b0 out elver_dac
 Rload out 0 100k
 Cload out 0 50p
+* device bypass and KLU: without bypass the kit devices' evaluation noise held the time step
+* near 5 ns through the low-vdd part of a slow ramp (ten times the CPU, the same waveform)
+.option bypass=1 klu
 .save v(out) i(vdd)
 .control
 set num_threads=1

@@ -7,6 +7,8 @@ Vset  vset 0 {vset}
 Vcode code 0 128
 .include $ROOT/benches/code.inc
 Xdac vdd 0 vref vline vset b7 b6 b5 b4 b3 b2 b1 b0 out elver_dac
+* device bypass and KLU, as in the start-up bench
+.option bypass=1 klu
 .save i(vdd) i(vline)
 .control
 set num_threads=1

@@ -115,6 +115,13 @@ present) and vdd ramps from 0 over 10 us or 1 ms, at codes 0, 128 and 255. Each 
 uic instead, the first 25 us (vdd under 40 mV) took thousands of steps at ss_1v7_125 for the
 same waveform. tmax is 10 us, and the steps are finer wherever the output moves.
 
+The deck runs with device bypass and the KLU solver. Without bypass the kit devices' evaluation
+noise held the time step between 1.6 and 13 ns while vdd passed 0.2 to 0.4 V on the 1 ms ramp,
+and a run at tt_1v8_27, code 128, took ten times the CPU for the same waveform (within 1 uV
+after the ramp, development deck of this issue). The bench's figures moved by less than
+0.1 us (t_valid_us 52.207 against 52.233 us at tt_1v8_27, 73.507 against 73.499 us at
+ss_1v7_125).
+
 The post script prints t_valid_us, the worst time from the ramp's end until the output stays
 within 0.5 LSB of its value at the end of the run, and each run's figure apart
 (t_10us_c128_us and its siblings). A run that ends outside its code's output window (0.48 to
@@ -147,6 +154,11 @@ by more than 0.04 LSB against trtol 1, where the smallest rise between codes is 
 (development runs of this issue at the five corners). A slower clock with an interval of one
 cycle would save little, because the clock's edges add only about 8 of the some 240 time points
 of a code. A maximum step of 4 us and gear integration both took more points.
+Device bypass is on through the transient and off for the operating point at full vdd, which
+it moved to a wrong state (the output at 1.62 V). It moved no code's read by more than 0.045 LSB
+(tt_1v8_27 and ss_1v7_125) and saved about a fifth of the run. The settling bench was tried
+the same way and keeps its full evaluation, because bypass moved its settling times by up to
+0.04 us.
 
 ## Driver
 
@@ -156,7 +168,7 @@ from 100 us the codes go 127 -> 128 -> 127 -> 0 -> 255 -> 0, 100 ns apart with 1
 so every bit rises and falls at least twice. A pulse on a node of its own puts a breakpoint
 every 100 ps through the edges. Time points of at most 50 ps gave the same crossings to 0.1 ps
 (tt_1v8_27 and ff_1v9_m40). Gear integration took 40 % fewer iterations than trapezoidal
-through the power-up, for the same crossings.
+through the power-up, for the same crossings, and device bypass with KLU moved them by 0.2 ps.
 
 The deck prints overlap_ns, the shortest time over every crossing of every bit that both gates
 of a pair are above vdd / 2, and gap_ns, the longest time both are below vdd / 2 (0 if never).
@@ -218,7 +230,8 @@ psrr puts 1 V AC on vdd at code 128 and prints psrr_100k_db = 20 log10 of the su
 over the output ripple.
 
 supply starts from zero with a 10 us vdd ramp (uic), with no load at code 128, and averages
-the currents over 180 to 200 us. It prints idd_ua (into the vdd pin) and iline_ua, what the
+the currents over 180 to 200 us, with device bypass and KLU as the start-up bench (the same
+104.34 uA at tt_1v8_27). It prints idd_ua (into the vdd pin) and iline_ua, what the
 0.5 V dump line supplies (the dump half of Iref, reported beside it).
 
 ## Model
