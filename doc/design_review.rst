@@ -6,7 +6,8 @@ R10 to R13 from the first cut, and R14 to R18 from one reviewer's round on the r
 plan. C1 and C2 are the user's review cases. R19 to R23 come from the review of the third
 cut, and R24 to R33 from one reviewer's round on the vg redesign (a helper given only the
 specification, the design note and the netlists, who ran the benches and development decks
-of its own; its decks are not kept in the repository). Each row gives the failing case, its
+of its own; its decks are not kept in the repository). R34 to R38 come from a review of the
+planned power states, and R39, R40 and R46 from a review of the fourth cut's waveforms. Each row gives the failing case, its
 severity, the fix or the reason for none, the test or run that covers it, and its result
 now. Results of R1 to R18, C1 and C2 are from `signoff run signoff/elver.toml` and `signoff
 run signoff/ladder.toml` of 2026-12-25 on the third cut (the clean-clone run from 17:27 UTC),
@@ -234,3 +235,51 @@ unless a row names another run.
      - The path found block by block (design note, "Supply rejection"; doc/failures.md 17); no fix within the start-up row yet.
      - stretch row psrr
      - open (stretch row, signoff/pending stretch_psrr)
+   * - R34
+     - The power states' plan freed the nulling integrator at ready, some 50 us after the bias starts, while its amplifier needs about 150 us to come up; the output would take about 1.5 ms to settle.
+     - high
+     - Not built yet: the release counted apart from ready, after the amplifier is up at its slowest corner (the power states' issue). The fourth cut holds the integrator 1.2 ms with its analog timer.
+     - the start-up row at every corner (once the sequence is built)
+     - open (signoff/pending review_R34)
+   * - R35
+     - A wake-up through start would clear the held nulling state, and about one sample in five would then miss 0.5 LSB at tt.
+     - high
+     - Not built yet: a clear given only after rst_n, and an isolation of the integrator through off, start and settle (the power states' issue).
+     - the wake-up row over the mismatch run at tt, and the held state's droop at 125 C
+     - open (signoff/pending review_R35)
+   * - R36
+     - A 30-sample row cannot see the drain loop's latch (R25) or its cure: the latch's threshold lies near 1.2 to 2 sigma, and new devices reorder the draws.
+     - high
+     - Not built yet: a deterministic row with the drain loop's offset forced to -10 and +10 mV at every corner, through the start-up and through a release of the wrong state.
+     - the forced-offset row
+     - open (signoff/pending review_R36)
+   * - R37
+     - The power states' rows were not priced against a CI already over its 30 minutes.
+     - medium
+     - This issue brought the whole CI from 183 to the core-minutes of the README's run (doc/benches.md gives each bench's price); the power states' rows are priced in their own issue.
+     - the clean-clone `.ci/run`
+     - open for the power states' rows (signoff/pending review_R37)
+   * - R38
+     - The plan timed the start-up row from rst_n's release, which the reset contract leaves unbounded.
+     - medium
+     - Not built yet: the locked figure stays timed from the end of the vdd ramp, and the bench will release rst_n at the latest point of the datasheet's contract.
+     - the start-up row
+     - open (signoff/pending review_R38)
+   * - R39
+     - The full-scale fall slewed in bursts: at ss_1v7_m40 the output swung between about 0.4 and 1.2 V at about 7 MHz for 2 us and reversed by 521 mV before first entering its band, while settle_fall was met.
+     - high
+     - The switched slew boosts, whose gates were the flooded fold nodes, replaced by diode clamps on the fold nodes, each mirrored four times into the output gates (design note, "Slewing"; doc/failures.md 19).
+     - rows reversal_rise and reversal_fall (settling bench, 1 LSB, every corner)
+     - met in the CI run (see the README's table)
+   * - R40
+     - The biasloop bench's operating point can land in a second DC state (root 4 mV, the mirror's ratio 88 % low) without a transient op, and still print a phase margin that meets pm_bias.
+     - high
+     - Not built yet: every AC bench to refuse an operating point that is not the intended one (the mirror's ratio, root against its target, M2's saturation); the cure of R25 and R36 removes the second state.
+     - the AC benches at the corners and crossings, and the forced-offset row
+     - open (signoff/pending review_R40)
+   * - R46
+     - The output overshoots its code by up to 0.68 V during start-up (1.68 V at code 128, ss_1v7_m40, 10 us ramp); the start-up row judges only the time to settle.
+     - high
+     - Not built yet: the output held at vss in off and brought up by the power states' sequence without passing above its code's window.
+     - a row of the output's peak from the ramp's start at every corner (0.52, 1.025 and 1.526 V)
+     - open (signoff/pending review_R46)
