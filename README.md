@@ -34,17 +34,18 @@ run (`doc/datasheet.md`).
 
 ## Results
 
-All figures are from one clean-clone run of `.ci/run` on commit 83fe9d4, 2026-12-26 from
-02:56 UTC, with an empty HOME (40.5 minutes on 8 cores, over the 30-minute budget: see
-`signoff/pending`, ci_time): `signoff run signoff/elver.toml` (the whole DAC, with the drawn
-ladder extracted with capacitance) and `signoff run signoff/ladder.toml` (the drawn ladder
-alone, extracted with resistance and capacitance). The commits after it change only
-documents, signoff/pending and the datasheet regenerated from that run. The verdict of both
-runs is SIGNOFF PASS: every binding row is met at every corner, settle_rise included. The
-project's own open items stand on `signoff/pending` (printed by `make test`): the missed
-stretch row psrr, vg's room at two crossings, and review findings not yet fixed, among them
-R25 (a mismatch sample that latches at power-up, which no row judges yet). Worst figure over
-the corners that the row names; margin is the distance to the limit. The datasheet
+All figures are from one clean-clone run of `.ci/run` on commit 6d8b83a, 2026-12-26 from
+08:51 UTC, with an empty HOME (25.7 minutes on 8 cores and 157.6 core-minutes, over the
+100-core-minute aim of this cut: see `signoff/pending`, ci_core_minutes): `signoff run
+signoff/elver.toml` (the whole DAC, with the drawn ladder extracted with capacitance) and
+`signoff run signoff/ladder.toml` (the drawn ladder alone, extracted with resistance and
+capacitance). The commits after it change only documents, signoff/pending, a development
+script and the datasheet regenerated from that run. The verdict of both runs is SIGNOFF PASS:
+every binding row is met at every corner. The project's own open items stand on
+`signoff/pending` (printed by `make test`): the missed stretch row psrr, vg's room at two
+crossings, and review findings not yet fixed, among them R25 (a mismatch sample that latches at
+power-up, which no row judges yet) and the power states' findings. Worst figure over the
+corners that the row names; margin is the distance to the limit. The datasheet
 (`doc/datasheet.md`) gives every corner.
 
 | row | limit | result | worst at | margin | status |
@@ -54,23 +55,25 @@ the corners that the row names; margin is the distance to the limit. The datashe
 | DNL, 30 mismatch samples | <= 0.5 LSB, tt | 0.051 to 0.227 LSB | tt, sample 30 | 0.27 LSB | met |
 | output at code 0, 1.7 V | 0.48 to 0.52 V | 0.50000 to 0.50018 V | ss_1v7_125 | 19.8 mV | met |
 | output at code 255, 1.7 V | 1.466 to 1.526 V | 1.4932 to 1.4962 V | ff_1v9_125 | 27.2 mV | met |
-| settling, rise | <= 10 us | 2.77 to 7.62 us | ss_1v7_125 | 2.38 us | met |
-| settling, fall | <= 10 us | 2.27 to 4.09 us | ss_1v7_125 | 5.91 us | met |
-| buffer phase margin, 10 and 200 pF | >= 50 deg | 56.0 to 117.8 deg | ff_1v9_125, 200 pF | 6.0 deg | met |
+| settling, rise | <= 10 us | 2.84 to 7.71 us | ss_1v7_125 | 2.29 us | met |
+| settling, fall | <= 10 us | 2.22 to 4.04 us | ss_1v7_125 | 5.96 us | met |
+| buffer phase margin, 10 and 200 pF | >= 50 deg | 55.5 to 117.8 deg | ff_1v9_125, 200 pF | 5.5 deg | met |
 | bias-loop phase margin | >= 50 deg | 67.9 to 74.2 deg | ss_1v7_m40 | 17.9 deg | met |
 | supply current, code 128 | <= 120 uA, tt | 104.3 uA | tt | 15.7 uA | met |
-| start-up, 10 us and 1 ms ramps | <= 100 us | 46.6 to 73.6 us | ss_1v7_m40 | 26.4 us | met |
-| model settling against the transistors | within 15 % | 1.17 to 8.05 % | ss_1v7_m40 (fall) | 6.95 % | met |
+| start-up, 10 us and 1 ms ramps | <= 100 us | 45.1 to 73.6 us | ss_1v7_m40 | 26.4 us | met |
+| model settling against the transistors | within 15 % | 0.52 to 1.39 % | ss_1v7_125 | 13.6 % | met |
 | logic bench (Verilator, reference model) | 0 failures | 0 | | | met |
 | logic reset (Icarus) | 0 unknown outputs | 0 | | | met |
 | logic flow, sky130hd: routing, setup, hold | 0, >= 0 ns, >= 0 ns | 0, 74.22 ns, 0.135 ns | slow and fast, 5 % derate | 0.135 ns (hold) | met |
-| noise, 10 Hz to 1 MHz (stretch) | <= 200 uVrms, tt | 197.6 uVrms | code 255 | 2.4 uVrms | met |
-| PSRR at 100 kHz (stretch) | >= 40 dB | 18.4 to 19.9 dB | ss_1v7_125 | -21.6 dB | missed (pending) |
-| own: soft start by the logic in d_cosim, 0 to 255 | no fall, end within 0.5 LSB | no fall; 0.023 to 0.061 LSB | ff_1v9_125 | 0.44 LSB | met |
+| noise, 10 Hz to 1 MHz (stretch) | <= 200 uVrms, tt | 197.4 uVrms | code 255 | 2.6 uVrms | met |
+| PSRR at 100 kHz (stretch) | >= 40 dB | 18.3 to 19.9 dB | ss_1v7_125 | -21.7 dB | missed (pending) |
+| own: soft start by the logic in d_cosim, 0 to 255 | no fall, end within 0.5 LSB | no fall; 0.022 to 0.071 LSB | ff_1v9_125 | 0.43 LSB | met |
+| own: reversal of the output before its band, rise and 127 -> 128 (R39) | <= 1 LSB | 0.46 to 0.60 LSB | ss_1v7_125 | 0.40 LSB | met |
+| own: reversal of the output before its band, fall and 255 -> 85 (R39) | <= 1 LSB | 0.65 to 0.93 LSB | ff_1v9_125 | 0.07 LSB | met |
 | own: buffer offset, mean +- 3 sigma of 30 | -1 to +1 mV | -0.65 to +0.66 mV | tt | 0.34 mV | met |
 | own: INL with -1 and +1 mV between the lines | <= 1.0 LSB | 0.49 to 0.56 LSB | ss_1v7_m40, -1 mV | 0.44 LSB | met |
 | own: DNL, 30 mismatch samples at ff_1v9_125 (R22) | <= 0.5 LSB | 0.043 to 0.202 LSB | sample 3 | 0.30 LSB | met |
-| own: make-before-break overlap | >= 0.05 ns | 0.30 to 0.57 ns | ff_1v9_m40 | 0.25 ns | met |
+| own: make-before-break overlap, drivers in the DAC | >= 0.05 ns | 0.30 to 0.57 ns | ff_1v9_m40 | 0.25 ns | met |
 | own: typical INL and outputs, 1.8 V | 1.0 LSB, windows | 0.071 LSB, 0.5000 / 1.4952 V | tt | | met |
 | drawn ladder: DRC, LVS | clean, match | clean (KLayout and Magic), match | | | met |
 | drawn ladder: area | | 15535 um2 (170.8 x 91.0 um) | | | |
@@ -82,10 +85,12 @@ binding miss (11.47 us), is met since the vg loop is slow after start-up, so tha
 on the ladder's gate through a step (`doc/settling.md`, with its budget and three recorded
 attempts). Planted faults, each a patch applied to a copy and each caught in the same run: a
 long narrow strap to the MSB shunt's units in the layout (`ladder_strap`, the drawn ladder's
-INL at 2.8 to 4.0 LSB), the start-up devices removed (`no_startup`, the start-up row missed at
-every corner, 113 us to never valid in the bench's 3 ms), one Rf unit shorted (`rf_short`,
-out_full at 1.295 to 1.297 V) and the ramp's interval counter one bit short
-(`ramp_counter`, 1.8e7 mismatches in the logic bench).
+INL at 2.8 to 4.0 LSB), the start-up devices removed (`no_startup`, never valid in the bench's
+3 ms at ss_1v7_m40, the corner of its row), one Rf unit shorted (`rf_short`, the output at
+code 255 at 1.296 V at tt) and the ramp's interval counter one bit short (`ramp_counter`,
+1.8e7 mismatches in the logic bench). The full-scale fall no longer slews in bursts
+(design review R39): the fold clamps and their mirrors (design note, "Slewing") took the
+output's reversal before its band from 132 LSB to 0.65 LSB at ss_1v7_m40.
 
 ## Commands
 
@@ -111,12 +116,11 @@ extracted), `make convergence` (the judging benches at reltol 1e-5 and 1e-6) and
 crossings` (each block's shortest bench at the crossings beyond the five corners,
 `doc/crossings.md`).
 
-In the clean-clone run named above, `.ci/run` took 40.5 minutes on 8 cores, over its
-30-minute budget (on `signoff/pending` as ci_time): the DAC's rows 23 minutes, its planted
-faults 11, the drawn ladder's run 4.5, the tests 1.7. From the run folders' file times, the
-70 code sweeps took about 4800 core-seconds (about 68 s each), the soft start through d_cosim
-about 1900, the startup bench about 1400 (its 1 ms ramps at codes 128 and 255 take 3 to 4
-minutes each at tt and ss_1v7_125, and the no_startup fault repeats them).
+In the clean-clone run named above, `.ci/run` took 25.7 minutes on 8 cores and 157.6
+core-minutes of user and system time (183 in the run before this cut): the DAC's rows 18.9
+minutes, its planted faults 0.9, the drawn ladder's run 5.2 (2.6 of it its planted fault) and
+the tests 0.7. The code sweeps took 60 core-minutes (70 sweeps, about 52 s each) and the soft
+start 30. Each bench's price is in `doc/benches.md`.
 
 ## Tools
 

@@ -35,6 +35,35 @@ DNL, an offset or an output level run at reltol 1e-5 (the configuration's `relto
 | flow | command (flow/elver_ctrl.sh) | OpenROAD flow on sky130hd | DRC and timing at its two corners | flow_drc, flow_setup_slack, flow_hold_slack |
 | ladder | ladder.sp (signoff/ladder.toml) | DC sweep of the ladder alone | INL of the vsum current | inl (the ladder's configuration) |
 
+## Price
+
+From the clean-clone CI run that the README names (commit 6d8b83a), read from the run folders'
+file times by `dev/bench_prices.py`: each run is one single-threaded ngspice (or one command),
+so its time from its first file to its last is its CPU time, within the few seconds of its
+post script. The whole `.ci/run` took 157.6 core-minutes by `time` (user and system).
+
+| bench | runs | core-minutes |
+|---|---|---|
+| transfer | 70 | 60.4 |
+| softstart | 5 | 29.7 |
+| model | 5 | 11.3 |
+| startup | 5 | 10.6 |
+| lineoffset | 10 | 10.1 |
+| settling | 5 | 8.7 |
+| biasloop | 5 | 5.4 |
+| bufloop | 10 | 4.6 |
+| ladder (signoff/ladder.toml) | 5 | 3.6 |
+| driver | 5 | 2.7 |
+| flow | 1 | 2.5 |
+| psrr | 5 | 0.6 |
+| logic | 1 | 0.4 |
+| supply | 1 | 0.4 |
+| noise | 1 | 0.3 |
+| reset | 1 | 0.0 |
+
+The planted faults took 0.9 minutes (the DAC's three) and 2.6 minutes (the ladder's strap) of
+wall time, and the known-answer tests 0.7 minutes.
+
 ## Transfer
 
 Each code is read settled from one quasi-static staircase, a transient, as the specification's
