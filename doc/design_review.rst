@@ -12,7 +12,8 @@ severity, the fix or the reason for none, the test or run that covers it, and it
 now. Results of R1 to R18, C1 and C2 are from `signoff run signoff/elver.toml` and `signoff
 run signoff/ladder.toml` of 2026-12-25 on the third cut (the clean-clone run from 17:27 UTC),
 except where a row names the CI run; results of R19 on are from the clean-clone CI run of
-commit 83fe9d4, 2026-12-26 from 02:56 UTC, that the README's table names ("the CI run"),
+commit 83fe9d4, 2026-12-26 from 02:56 UTC ("the CI run"; the README's table gives the later run
+of 6d8b83a),
 unless a row names another run.
 
 .. list-table::
@@ -270,7 +271,7 @@ unless a row names another run.
      - high
      - The switched slew boosts, whose gates were the flooded fold nodes, replaced by diode clamps on the fold nodes, each mirrored four times into the output gates (design note, "Slewing"; doc/failures.md 19).
      - rows reversal_rise and reversal_fall (settling bench, 1 LSB, every corner)
-     - met in the CI run (see the README's table)
+     - met in the clean-clone run of 6d8b83a (2026-12-26 from 08:51 UTC): reversal_rise 0.46 to 0.60 LSB, reversal_fall 0.65 to 0.93 LSB at the five corners; 0.47 to 0.48 and 0.72 to 0.73 LSB at ss_1v9_m40 and ff_1v7_m40 in development runs
    * - R40
      - The biasloop bench's operating point can land in a second DC state (root 4 mV, the mirror's ratio 88 % low) without a transient op, and still print a phase margin that meets pm_bias.
      - high

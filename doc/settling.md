@@ -8,7 +8,9 @@ signoff/elver.toml` in the working checkout on 2026-12-25 from 23:57 UTC, on an 
 design (W/L 4.5/36 units and the MSB shunt split, the slow output still at 1/8 of a unit and
 the timer without its hold); "the budget run" is `python3 dev/settling_budget.py` of
 2026-12-25 (below); "the CI run" is the clean-clone `.ci/run` on commit 83fe9d4, 2026-12-26
-from 02:56 UTC, whose figures the README's table gives. The result sections give the CI run's.
+from 02:56 UTC, the run before the fold clamps of design review R39 (the README gives the
+later run of 6d8b83a, where settle_rise reads 2.84 to 7.71 us). The result sections give the
+CI run's.
 
 ## What sets the rise
 
