@@ -11,7 +11,8 @@ sys.path.insert(0, ROOT)
 from elver.measure import read_columns, reversal, settling_time  # noqa: E402
 
 sys.path.insert(0, os.path.join(ROOT, "dev"))
-from op_states import SPICEINIT, header  # noqa: E402
+import settling_budget  # noqa: E402
+from op_states import header  # noqa: E402
 
 OUT = os.path.join(ROOT, "build", "dev", "r39")
 BEFORE = "4132af8"
@@ -97,19 +98,7 @@ wrdata fall.dat {probes}
 
 
 def simulate(name, corner, text):
-    d = os.path.join(OUT, f"{name}_{corner}")
-    os.makedirs(d, exist_ok=True)
-    with open(os.path.join(d, "run.sp"), "w") as f:
-        f.write(text)
-    with open(os.path.join(d, ".spiceinit"), "w") as f:
-        f.write(SPICEINIT)
-    r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, capture_output=True, text=True)
-    log = r.stdout + r.stderr
-    with open(os.path.join(d, "run.log"), "w") as f:
-        f.write(log)
-    if r.returncode or re.search(r"(?i)transient op|timestep too small|error", log):
-        raise SystemExit(f"{name} at {corner}: ngspice failed or fell back on a transient op, see {d}/run.log")
-    return d
+    return settling_budget.simulate(name, corner, text, out=OUT)[0]
 
 
 # WAVEFORMS

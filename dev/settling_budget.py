@@ -12,7 +12,7 @@ sys.path.insert(0, ROOT)
 from elver.measure import HALF_LSB_V, read_columns  # noqa: E402
 
 sys.path.insert(0, os.path.join(ROOT, "dev"))
-from op_states import CORNERS, header  # noqa: E402  (the corner's model header, as the benches load it)
+from op_states import CORNERS, SPICEINIT, header  # noqa: E402  (the corner's model header, as the benches load it)
 
 OUT = os.path.join(ROOT, "build", "dev", "settling_budget")
 CELLS = ("elver_bias", "elver_vi", "elver_rnet", "elver_ladder", "elver_drv", "elver_buf", "elver_dac")
@@ -70,11 +70,13 @@ wrdata final.dat v(out)
 """
 
 
-def simulate(name, corner, text):
-    d = os.path.join(OUT, f"{name}_{corner}")
+def simulate(name, corner, text, out=OUT):
+    d = os.path.join(out, f"{name}_{corner}")
     os.makedirs(d, exist_ok=True)
     with open(os.path.join(d, "run.sp"), "w") as f:
         f.write(text)
+    with open(os.path.join(d, ".spiceinit"), "w") as f:
+        f.write(SPICEINIT)
     r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, capture_output=True, text=True)
     log = r.stdout + r.stderr
     with open(os.path.join(d, "run.log"), "w") as f:
