@@ -77,15 +77,7 @@ def deck(corner, revision, edits, tmax):
     probes = " ".join(f"v({n})" for n in nodes(text)) + " v(b7) " + " ".join(p for _, p in devices(text))
     return header(corner) + text + f"""
 .param hold = 1
-Vdd vdd 0 PWL(0 {{hold * vdd}} 10u {{vdd}})
-Vref vref 0 {{vline}}
-Vline vline 0 {{vline}}
-Vset vset 0 {{vset}}
-{bits}{pins}
-Xdac vdd 0 vref vline vset b7 b6 b5 b4 b3 b2 b1 b0 out elver_dac
-Rload out 0 100k
-Cload out 0 50p
-.save {probes}
+{settling_budget.fixture(bits, pins)}.save {probes}
 .control
 set num_threads=1
 alterparam hold = 0

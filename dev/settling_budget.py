@@ -21,6 +21,19 @@ SPAN = 40e-6
 UNIT = "W=4.5 L=18 ad=1.305 as=1.305 pd=9.58 ps=9.58"
 
 
+def fixture(bits, pins):
+    """The DAC powered up from vdd = 0 (param hold), its code pins and the load."""
+    return f"""Vdd vdd 0 PWL(0 {{hold * vdd}} 10u {{vdd}})
+Vref vref 0 {{vline}}
+Vline vline 0 {{vline}}
+Vset vset 0 {{vset}}
+{bits}{pins}
+Xdac vdd 0 vref vline vset b7 b6 b5 b4 b3 b2 b1 b0 out elver_dac
+Rload out 0 100k
+Cload out 0 50p
+"""
+
+
 def cells(edits):
     text = ""
     for cell in CELLS:
@@ -50,15 +63,7 @@ wrdata rise.dat {probes}
     return header(corner) + cells(edits) + f"""
 .param hold = 1
 .csparam vddc = {{vdd}}
-Vdd vdd 0 PWL(0 {{hold * vdd}} 10u {{vdd}})
-Vref vref 0 {{vline}}
-Vline vline 0 {{vline}}
-Vset vset 0 {{vset}}
-{bits}{pins}
-Xdac vdd 0 vref vline vset b7 b6 b5 b4 b3 b2 b1 b0 out elver_dac
-Rload out 0 100k
-Cload out 0 50p
-{extra}
+{fixture(bits, pins)}{extra}
 .save {probes}
 .control
 set num_threads=1
