@@ -516,6 +516,17 @@ benches' (bufloop, biasloop, psrr, noise) converge at every corner (the whole ru
   rather than 10 ms: 2 % fewer iterations, since each edge restarts the step at 0.04 ns and a
   code costs about 33 time points whatever its hold; (e) a cheaper power-up (trapezoidal, the
   default trtol, a 100 us ramp, itl4 = 40, minbreak = 2 ns): none took fewer iterations.
+- Tried after the CI run of 6d8b83a (development runs, old and new deck side by side): (f) codes
+  held 0.5 ms: every figure within 0.0026 LSB and 17 % fewer iterations at tt, but 2.2 times
+  the iterations at ff_1v9_m40 (756 rejected steps against 155), so a loss over CI's sweeps;
+  holds of 0.05 to 20 ms gave no better balance; (g) the code from smooth behavioural sources
+  with no breakpoints: 2.4 to 3.1 times the iterations, because the large steps crossed the bit
+  transitions, Newton failed and each failure cut the step by 8; (h) a DC sweep of the code
+  in sub-steps from nodesets of every node at the end of the power-up: each sub-step still
+  needed true gmin stepping, so it was stopped. After a breakpoint ngspice restarts at a tenth
+  of the smaller of the last step and the gap to the next breakpoint, about 0.04 ns after a
+  1 ns edge, and a step can at most double, so a code costs some 26 points at the least.
+  Loading the matrix takes 71 % of a sweep's time.
 - Fix, in part: codes held 10 ms after code 0's 0.1 s, device bypass and the KLU solver. A sweep
   takes about 43 % of the CPU time of the 0.1 s staircase (about 30 s on the earlier scale), and
   every figure agrees with it within 0.003 LSB. The rest of the cost is in the Newton
