@@ -173,8 +173,13 @@ The post script samples the output once a code, at the end of its interval, and 
 largest downward step (down_step_lsb, 0 when every step rises) and the error at the end against
 the settled value (end_error_lsb).
 
-Verilator's model has no time of its own, so a time step that ngspice rejects after a clock
-edge leaves no Verilog time ahead of ngspice. Icarus in d_cosim stops with time reversals.
+Verilator's model has no time of its own, and Icarus in d_cosim stops with time reversals.
+A time step that ngspice rejects just after a clock edge can still make the logic count that
+edge twice: in the CI run's decks some codes were held 3 us instead of 4 us (26 of 254
+intervals at tt_1v8_27, 64 at ss_1v7_125, each beside a d_cosim warning "XSPICE time is behind
+vtime", development reading of this issue). The figures hold, since every read still rises by
+0.94 LSB or more, but the bench does not yet hold each code for its four cycles (on
+`signoff/pending` as softstart_interval).
 
 With XSPICE devices present, ngspice cuts trtol from 7 to 1 for the whole circuit, so the deck
 sets it back to 7 (`set xtrtol=7`). Most time points sit in the 2 ns around each code edge,
@@ -183,6 +188,12 @@ by more than 0.04 LSB against trtol 1, where the smallest rise between codes is 
 (development runs of this issue at the five corners). A slower clock with an interval of one
 cycle would save little, because the clock's edges add only about 8 of the some 240 time points
 of a code. A maximum step of 4 us and gear integration both took more points.
+A later trial, KLU through the transient (with the sparse solver restored for the operating
+point, which KLU moved to 1.80 V) and trtol 20, took 0.72 of the iterations and 0.55 to 0.7 of
+the CPU, with every code's read within 0.045 LSB, mostly where a code was held 3 us in one run
+and 4 us in the other. It is not in the deck, because it loosens the tolerance of a bench that
+judges an output level while the hold times still move with the numerics.
+
 Device bypass is on through the transient and off for the operating point at full vdd, which
 it moved to a wrong state (the output at 1.62 V). It moved no code's read by more than 0.045 LSB
 (tt_1v8_27 and ss_1v7_125) and saved about a fifth of the run. The settling bench was tried
