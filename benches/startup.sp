@@ -1,17 +1,6 @@
 elver startup: power-up from zero on vdd ramps of 10 us and 1 ms, codes 0, 128 and 255 (R8)
-* Every run starts from the operating point at vdd = 0 (every device off, the supplied
-* references present) and vdd ramps from 0 over tr. Each run goes on for 3 ms after the
-* ramp's end, long enough for the buffer's slow offset-nulling loop (time constant about
-* 1.3 ms, released about 1.2 ms after the bias starts) to reach its code's value. Started with
-* uic instead, the first 25 us (vdd under 40 mV) took thousands of steps at ss_1v7_125 for the
-* same waveform. tmax 10 us; the steps are finer wherever the output moves.
-* The post script (elver.post startup) prints
-* t_valid_us: the worst time from the ramp's end until the output stays within 0.5 LSB of
-* its value at the end of the run (a run that ends outside its code's output window, 0.48 to
-* 0.52 V, 0.975 to 1.025 V, 1.466 to 1.526 V, never started: its time is the whole 3 ms),
-* and that run's figures apart (t_<ramp>_c<code>_us), and
-* the vdd current at the end of each run (idd_<ramp>_c<code>_ua): a bias left in its
-* zero-current state shows there. Load 100 kOhm || 50 pF.
+* Each run starts from the operating point at vdd = 0 rather than from uic, which took
+* thousands of steps while vdd was under 40 mV, and goes on 3 ms past the ramp for the nulling loop.
 .param tr = 10u
 .include $ROOT/ip/elver_dac.spice
 Vdd   vdd 0 PWL(0 0 {tr} {vdd})

@@ -37,9 +37,7 @@ Cload out 0 50p
 """
 
 DECK = """elver model bench: {what}
-* vdd ramps from 0 in 10 us; rise 0 -> 255 at {t_rise}, fall 255 -> 0 at {t_fall};
-* then operating points at the codes of the static fit; reltol from the configuration's
-* [vars] (the header's .option)
+* power-up from vdd = 0, rise at {t_rise}, fall at {t_fall}
 .include {header}
 {cells}
 .csparam vddc = {{vdd}}
@@ -85,11 +83,7 @@ HOLD = 0.1
 STATIC_ORDER = (0, 255) + tuple(1 << k for k in range(7, -1, -1))
 
 STATIC_DECK = """elver model bench: transistor DAC, static codes
-* vdd ramps from 0 in 10 us; then the codes {codes}
-* are held {hold:g} s each, about 80 times the slowest time constant (the buffer's nulling
-* loop, about 1.3 ms), so that the read at the end of each hold is the code's DC value;
-* edges of 1 ns. Only the settled ends are
-* read, so gear integration and a loose trtol serve (benches/transfer.sp).
+* power-up from vdd = 0, then the codes {codes} held {hold:g} s each, read settled
 .include {header}
 {cells}
 .option method=gear trtol=5000
