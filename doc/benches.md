@@ -280,8 +280,9 @@ the currents over 180 to 200 us, with device bypass and KLU as the start-up benc
 transistor DAC with the cells of the run, and the compiled Verilog-A model
 (`model/elver_dac.va`). Each powers up from vdd = 0 (a 10 us ramp), as the settling bench does,
 and runs a full-scale rise (0 to 255) and fall (255 to 0) 100 us later, with the nulling
-integrator still held, then operating points at codes 0, 1, 2, 4 ... 128 and 255. The
-transistors' run gives the parameters (`elver.model_fit`), written as params.mod. The model's
+integrator still held. A third deck reads the transistor DAC's static codes 0, 255, 128, 64
+... 1 from a staircase of 0.1 s holds after its own power-up, each read at the end of its hold
+(gear, trtol 5000, as the transfer bench's first staircase). The transistors' runs give the parameters (`elver.model_fit`), written as params.mod. The model's
 run gives its settling times, measured as the transistors' are. The bench prints
 settle_error_pct (the worse of rise and fall), both runs' settling times and the parameters.
 The step decks run at a maximum step of 100 ns, finer where the output moves. Against 20 ns the
