@@ -38,11 +38,9 @@ XP8  gp m  vdd vdd sky130_fd_pr__pfet_01v8_lvt W=70 L=6 ad=20.3 as=20.3 pd=140.5
 XCL1 f1 f1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCL2 f2 f2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * each diode's current 4 times into gn (out rising) or m (out falling)
-* A mirror follows the pair's excess at once. The fourth cut's boost, switched by the fold node
-* itself, which integrated that excess, slewed the falling step in bursts at 7 MHz. Both sides
-* are mirrored, so that their currents at rest cancel. Regular VT keeps these at 0.06 uA at
-* ff_1v9_125, where the fold nodes sit at 0.35 V. lvt mirrors drew 0.4 uA there, and their gm
-* cost 3.7 deg of pm_buffer at 200 pF.
+* A mirror follows the pair's excess without delay, where a boost switched by the fold node
+* slewed the fall in bursts. Both sides are mirrored so that their rest currents cancel, and
+* regular VT keeps them at 0.06 uA at ff_1v9_125 (lvt drew 0.4 uA and cost 3.7 deg of pm_buffer).
 XSB1 gn f1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSB2 m  f2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
