@@ -121,7 +121,9 @@ In the clean-clone run named above, `.ci/run` took 25.7 minutes on 8 cores and 1
 core-minutes of user and system time (183 in the run before this cut): the DAC's rows 18.9
 minutes, its planted faults 0.9, the drawn ladder's run 5.2 (2.6 of it its planted fault) and
 the tests 0.7. The code sweeps took 60 core-minutes (70 sweeps, about 52 s each) and the soft
-start 30. Each bench's price is in `doc/benches.md`.
+start 30. Each bench's price is in `doc/benches.md`. A second clean-clone run, of commit
+7a3109b (2026-12-26 from 10:03 UTC), gave every figure the same and SIGNOFF PASS for both
+configurations, in 27.4 minutes and 170.0 core-minutes.
 
 ## Tools
 
