@@ -50,16 +50,7 @@ def settling_time(t, v, t_edge, tol=HALF_LSB_V, final=None):
     must then lie well after the edge (the caller holds the code long enough).
     Returns the time from t_edge until v stays within +-tol of final, in seconds.
     """
-    t = _finite(t, "time")
-    v = _finite(v, "output")
-    if len(t) != len(v):
-        raise MeasureError(f"{len(t)} time points but {len(v)} values")
-    if len(t) < 3:
-        raise MeasureError("fewer than 3 points")
-    if any(b <= a for a, b in zip(t, t[1:])):
-        raise MeasureError("time does not rise strictly")
-    if not t[0] <= t_edge < t[-1]:
-        raise MeasureError(f"edge at {t_edge!r} s lies outside the waveform {t[0]!r}..{t[-1]!r} s")
+    t, v = _step_waveform(t, v, t_edge)
     if final is None:
         final = v[-1]
     # last sample before the end that lies outside the band
@@ -82,7 +73,6 @@ def settling_time(t, v, t_edge, tol=HALF_LSB_V, final=None):
     return t[i] + frac * (t[i + 1] - t[i]) - t_edge
 
 
-
 def reversal(t, v, t_edge, final, tol=HALF_LSB_V):
     """Largest move of the output against its step's direction, in volts, from the code edge
     until the output first enters +-tol of final.
@@ -93,17 +83,8 @@ def reversal(t, v, t_edge, final, tol=HALF_LSB_V):
     gives 0. A step whose start lies inside the band gives 0. The output enters the band at a
     sample inside it or between two samples on either side of final.
     """
-    t = _finite(t, "time")
-    v = _finite(v, "output")
+    t, v = _step_waveform(t, v, t_edge)
     final = _finite([final], "final value")[0]
-    if len(t) != len(v):
-        raise MeasureError(f"{len(t)} time points but {len(v)} values")
-    if len(t) < 3:
-        raise MeasureError("fewer than 3 points")
-    if any(b <= a for a, b in zip(t, t[1:])):
-        raise MeasureError("time does not rise strictly")
-    if not t[0] <= t_edge < t[-1]:
-        raise MeasureError(f"edge at {t_edge!r} s lies outside the waveform {t[0]!r}..{t[-1]!r} s")
     first = next(i for i in range(len(t)) if t[i] >= t_edge)
     start = v[first - 1] if first > 0 else v[first]
     if abs(start - final) <= tol:
@@ -120,6 +101,23 @@ def reversal(t, v, t_edge, final, tol=HALF_LSB_V):
         worst = max(worst, best - sign * x)
         previous = x
     raise MeasureError("the output never enters its band around the final value")
+
+
+def _step_waveform(t, v, t_edge):
+    """The waveform of one code step, as floats, checked: equal lengths, at least three points,
+    time strictly rising and the edge inside it."""
+    t = _finite(t, "time")
+    v = _finite(v, "output")
+    if len(t) != len(v):
+        raise MeasureError(f"{len(t)} time points but {len(v)} values")
+    if len(t) < 3:
+        raise MeasureError("fewer than 3 points")
+    if any(b <= a for a, b in zip(t, t[1:])):
+        raise MeasureError("time does not rise strictly")
+    if not t[0] <= t_edge < t[-1]:
+        raise MeasureError(f"edge at {t_edge!r} s lies outside the waveform {t[0]!r}..{t[-1]!r} s")
+    return t, v
+
 
 def _finite(values, what):
     out = []
