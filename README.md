@@ -40,7 +40,8 @@ All figures are from one clean-clone run of `.ci/run` on commit 6d8b83a, 2026-12
 signoff/elver.toml` (the whole DAC, with the drawn ladder extracted with capacitance) and
 `signoff run signoff/ladder.toml` (the drawn ladder alone, extracted with resistance and
 capacitance). The commits after it change only documents, signoff/pending, development
-scripts, comments in two decks and in the buffer's netlist, and the datasheet regenerated from
+scripts, comments in two decks and in the buffer's netlist, a shared waveform check in
+elver/measure.py (the known-answer tests pass as before), and the datasheet regenerated from
 that run. The verdict of both runs is SIGNOFF PASS:
 every binding row is met at every corner. The project's own open items stand on
 `signoff/pending` (printed by `make test`): the missed stretch row psrr, vg's room at two
