@@ -201,7 +201,7 @@ unless a row names another run.
      - biasloop at the crossings (make crossings)
      - open: INL 0.057 and 0.061 LSB and full scale 1.4932 and 1.4948 V there (reviewer's transfer runs on the schematic)
    * - R28
-     - After a supply dip the timer was not re-armed (no discharge of its ramp), so vg recovered through the slow output alone: 282 to 559 us after dips to 0.9 to 1.5 V for 20 to 50 us.
+     - After a supply dip the timer was not re-armed (no discharge of its ramp), so vg recovered through the slow output alone: 282 to 559 us after dips to 0.9 to 1.5 V for 20 to 50 us. A restart after vdd has been off for 20 to 200 us fails the start-up row at ss_1v7_m40: nothing discharges the buffer's nulling timer's ramp while vdd is off, so the integrator is not held again.
      - medium
      - The hold of R24 discharges the ramp whenever vg falls under about vdd / 2, so a dip that takes vg that far down re-arms the start-up output; a shallower dip still recovers through the slow output.
      - none in the sign-off (no brown-out case in the startup bench yet); signoff/pending row review_R28

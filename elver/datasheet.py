@@ -564,8 +564,11 @@ def gds_box(path):
 PORTS = {
     "vdd": ("supply", "1.7 to 1.9 V"),
     "vss": ("ground", "0 V, also the substrate of every block"),
-    "vref": ("input", "0.5 V reference of the buffer (tied to vline in the benches), a PMOS gate behind res_high_po"),
-    "vline": ("input", "supplied 0.5 V on the ladder's dump line, which supplies the dump half of Iref"),
+    "vref": ("input", "0.5 V reference of the buffer, a PMOS gate behind res_high_po; tied to vline at the pins "
+                      "and driven with it from one 0.5 V source, since each millivolt between the two pins costs "
+                      "about 0.4 LSB of INL"),
+    "vline": ("input", "0.5 V on the ladder's dump line, tied to vref at the pins and driven from the same 0.5 V "
+                       "source; it supplies the dump half of Iref, up to about 10 uA at code 0"),
     "vset": ("input", "supplied 0.6 V for the V-to-I, an OTA's NMOS gate"),
     "out": ("output", "0.5 V + code x 1.0 V / 256 into 100 kOhm || 50 pF, stable from 10 to 200 pF"),
 }

@@ -46,7 +46,9 @@ that run. The verdict of both runs is SIGNOFF PASS:
 every binding row is met at every corner. The project's own open items stand on
 `signoff/pending` (printed by `make test`): the missed stretch row psrr, vg's room at two
 crossings, and review findings not yet fixed, among them R25 (a mismatch sample that latches at
-power-up, which no row judges yet) and the power states' findings. Worst figure over the
+power-up, which no row judges yet), R28 (a restart after vdd has been off for 20 to 200 us
+fails the start-up row at ss_1v7_m40, because nothing discharges the buffer's nulling timer's
+ramp while vdd is off) and the power states' findings. Worst figure over the
 corners that the row names; margin is the distance to the limit. The datasheet
 (`doc/datasheet.md`) gives every corner.
 
@@ -62,7 +64,7 @@ corners that the row names; margin is the distance to the limit. The datasheet
 | buffer phase margin, 10 and 200 pF | >= 50 deg | 55.5 to 117.8 deg | ff_1v9_125, 200 pF | 5.5 deg | met |
 | bias-loop phase margin | >= 50 deg | 67.9 to 74.2 deg | ss_1v7_m40 | 17.9 deg | met |
 | supply current, code 128 | <= 120 uA, tt | 104.3 uA | tt | 15.7 uA | met |
-| start-up, 10 us and 1 ms ramps | <= 100 us | 45.1 to 73.6 us | ss_1v7_m40 | 26.4 us | met |
+| start-up from cold, 10 us and 1 ms ramps | <= 100 us | 45.1 to 73.6 us | ss_1v7_m40 | 26.4 us | met |
 | model settling against the transistors | within 15 % | 0.52 to 1.39 % | ss_1v7_125 | 13.6 % | met |
 | logic bench (Verilator, reference model) | 0 failures | 0 | | | met |
 | logic reset (Icarus) | 0 unknown outputs | 0 | | | met |

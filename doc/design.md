@@ -146,13 +146,15 @@ offset-nulling loop around it (a composite amplifier).
   (see "Supply rejection").
 - **Power-up.** The nulling amplifier's own branches carry 14 nA, so its nodes nul and nd take
   about 150 us to come up. A free integrator wound up meanwhile and took 1.47 ms to bring
-  the output within 0.5 LSB at tt (startup bench). The integrator is therefore held shorted
-  until the bias has run for about 1.2 ms: a ramp of about 5 nA (six of the timer's
-  W=0.42 L=20 devices in series, XPB / 70 each) into 8 pF, and an inverter. A release after
-  200 us (one timer device, 28 nA) came while a 1 ms vdd ramp was still rising, and the
-  integrator wound up again (startup bench, 818 to 2151 us). Until the release the output
-  sits at the fast path's own offset, which is within 0.5 LSB without mismatch (startup
-  row, 41 to 55 us on the 10 us ramps). In a part whose fast pair has a large random
+  the output within 0.5 LSB at tt (startup bench). From a cold start (an empty ramp) the
+  integrator is therefore held shorted until the bias has run for about 1.2 ms: a ramp of
+  about 5 nA (six of the timer's W=0.42 L=20 devices in series, XPB / 70 each) into 8 pF,
+  and an inverter. Nothing discharges the ramp while vdd is off, so a restart after vdd has
+  been off for 20 to 200 us fails the start-up row at ss_1v7_m40 (design review R28). A
+  release after 200 us (one timer device, 28 nA) came while a 1 ms vdd ramp was still rising,
+  and the integrator wound up again (startup bench, 818 to 2151 us). Until the release the
+  output sits at the fast path's own offset, which is within 0.5 LSB without mismatch
+  (startup row, 41 to 55 us on the 10 us ramps). In a part whose fast pair has a large random
   offset, the nulling loop takes of the order of 1.2 ms plus its 1.3 ms time constant to
   remove it: the startup row is judged at the corners without mismatch.
 
